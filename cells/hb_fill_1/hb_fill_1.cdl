@@ -1,0 +1,2 @@
+.SUBCKT hb_fill_1 VDD VSS
+.ENDS

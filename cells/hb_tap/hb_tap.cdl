@@ -1,0 +1,2 @@
+.SUBCKT hb_tap VDD VSS
+.ENDS

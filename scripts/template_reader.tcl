@@ -1,0 +1,237 @@
+namespace eval template {
+    variable names {
+        row_height site_name site_width site_symmetry cell_symmetry grid
+        rail_layer rail_width rail_vss_y rail_vdd_y
+        track_pitch track_first track_last pin_track_first pin_track_last
+        vertical_offset vertical_pitch via1_landing_w via1_landing_h
+        nmos_bottom nmos_top pmos_bottom pmos_top gate_contact_y gate_length devices
+        nwell_bottom nwell_top psd_bottom psd_top tap_cell tap_pitch
+    }
+    variable words {site_name site_symmetry cell_symmetry rail_layer devices tap_cell}
+    variable integers {track_first track_last pin_track_first pin_track_last}
+    variable rules {Gat.b Gat.c Cnt.a Cnt.e M1.a M1.b M1.e_width NW.c NW.d pSD.i pSD.j LU.b}
+}
+
+# Reads a template file and returns it as a dict, with the kit rules under
+# the key "rule". Any error in the file or any broken limit raises an error
+# whose message starts with "template:".
+proc template::read {path} {
+    variable names
+    variable words
+    variable integers
+    variable rules
+
+    if {![file isfile $path] || ![file readable $path]} {
+        error "template: cannot read $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    # PARSE IN A SAFE INTERPRETER
+    set parser [interp create -safe]
+    set status [catch {$parser eval $text} message]
+    if {$status} {
+        set line [$parser eval {set ::errorInfo}]
+        interp delete $parser
+        regexp {line (\d+)} $line -> number
+        if {[info exists number]} {
+            error "template: $path line $number: $message"
+        }
+        error "template: $path: $message"
+    }
+    set found [lsort [$parser eval {info vars}]]
+    set values [dict create]
+    foreach name $found {
+        if {$name in {tcl_version tcl_patchLevel tcl_platform tcl_interactive errorInfo errorCode}} {
+            continue
+        }
+        if {$name eq "rule"} {
+            if {![$parser eval {array exists rule}]} {
+                interp delete $parser
+                error "template: $path: rule must be an array"
+            }
+            dict set values rule [$parser eval {array get rule}]
+            continue
+        }
+        if {$name ni $names} {
+            interp delete $parser
+            error "template: $path: unknown name $name"
+        }
+        dict set values $name [$parser eval [list set $name]]
+    }
+    interp delete $parser
+
+    # NAMES AND TYPES
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "template: $path: $name is missing"
+        }
+        set value [dict get $values $name]
+        if {$name in $words} {
+            if {$value eq ""} {
+                error "template: $path: $name is empty"
+            }
+        } elseif {$name in $integers} {
+            if {![string is integer -strict $value]} {
+                error "template: $path: $name is not a whole number: $value"
+            }
+        } elseif {![string is double -strict $value]} {
+            error "template: $path: $name is not a number: $value"
+        }
+    }
+    if {![dict exists $values rule]} {
+        error "template: $path: rule is missing"
+    }
+    foreach name $rules {
+        if {![dict exists $values rule $name]} {
+            error "template: $path: rule($name) is missing"
+        }
+        if {![string is double -strict [dict get $values rule $name]]} {
+            error "template: $path: rule($name) is not a number"
+        }
+    }
+    foreach name [dict keys [dict get $values rule]] {
+        if {$name ni $rules} {
+            error "template: $path: unknown rule $name"
+        }
+    }
+
+    check $values
+    return $values
+}
+
+# GEOMETRY LIMITS
+proc template::check {t} {
+    set grid [dict get $t grid]
+    foreach name {row_height site_width rail_width rail_vss_y rail_vdd_y track_pitch
+                  vertical_offset vertical_pitch via1_landing_w via1_landing_h
+                  nmos_bottom nmos_top pmos_bottom pmos_top gate_contact_y gate_length
+                  nwell_bottom nwell_top psd_bottom psd_top} {
+        if {![on_grid [dict get $t $name] $grid]} {
+            error "template: $name [dict get $t $name] is off the $grid um grid"
+        }
+    }
+
+    set height [dict get $t row_height]
+    set pitch [dict get $t track_pitch]
+    set rail [dict get $t rail_width]
+    foreach name {Gat.b Gat.c Cnt.a Cnt.e M1.a M1.b M1.e_width NW.c NW.d pSD.i pSD.j LU.b} {
+        set r($name) [dict get $t rule $name]
+    }
+
+    # rows and tracks
+    set tracks [expr {[dict get $t track_last] + 1}]
+    if {![same [expr {$tracks * $pitch}] $height]} {
+        error "template: row_height $height is not [dict get $t track_last] + 1 tracks of $pitch"
+    }
+    if {[dict get $t track_first] < 1 || [dict get $t pin_track_first] < [dict get $t track_first]
+        || [dict get $t pin_track_last] > [dict get $t track_last]
+        || [dict get $t pin_track_first] > [dict get $t pin_track_last]} {
+        error "template: pin tracks lie outside the tracks of the cell"
+    }
+    if {![same [dict get $t site_width] [dict get $t vertical_pitch]]} {
+        error "template: site_width differs from vertical_pitch"
+    }
+    if {![same [dict get $t vertical_offset] [expr {[dict get $t site_width] / 2.0}]]} {
+        error "template: vertical tracks are not on the site centres"
+    }
+    if {![same [dict get $t rail_vss_y] 0] || ![same [dict get $t rail_vdd_y] $height]} {
+        error "template: rails are not on the cell edges"
+    }
+
+    # rails
+    if {[less $rail $r(M1.a)]} {
+        error "template: rail_width $rail is under M1.a $r(M1.a)"
+    }
+    if {[less $r(M1.e_width) $rail]} {
+        error "template: rail_width $rail is a wide line (over $r(M1.e_width))"
+    }
+
+    # Via1 landings on the pin tracks clear both rails
+    set landing [dict get $t via1_landing_h]
+    for {set k [dict get $t pin_track_first]} {$k <= [dict get $t pin_track_last]} {incr k} {
+        set y [expr {$k * $pitch}]
+        set below [expr {$y - $landing / 2.0 - $rail / 2.0}]
+        set above [expr {$height - $rail / 2.0 - $y - $landing / 2.0}]
+        set gap [expr {min($below, $above)}]
+        if {[less $gap $r(M1.b)]} {
+            error "template: a Via1 landing on track $k is [format %.3f $gap] um from a rail, under M1.b $r(M1.b)"
+        }
+    }
+
+    # device bands
+    set nb [dict get $t nmos_bottom]
+    set nt [dict get $t nmos_top]
+    set pb [dict get $t pmos_bottom]
+    set pt [dict get $t pmos_top]
+    if {!([less 0 $nb] && [less $nb $nt] && [less $nt $pb] && [less $pb $pt] && [less $pt $height])} {
+        error "template: device bands are out of order"
+    }
+    if {[less [expr {2 * ($nb - $r(Gat.c))}] $r(Gat.b)]} {
+        error "template: nmos_bottom $nb leaves the mirrored poly end caps under Gat.b $r(Gat.b)"
+    }
+    if {[less [expr {2 * ($height - $pt - $r(Gat.c))}] $r(Gat.b)]} {
+        error "template: pmos_top $pt leaves the mirrored poly end caps under Gat.b $r(Gat.b)"
+    }
+    set well [dict get $t nwell_bottom]
+    if {[less [expr {$well - $nt}] $r(NW.d)]} {
+        error "template: nwell_bottom $well is under NW.d $r(NW.d) from the NMOS band"
+    }
+    if {[less [expr {$pb - $well}] $r(NW.c)]} {
+        error "template: the PMOS band is under NW.c $r(NW.c) inside the NWell"
+    }
+    set well_top [dict get $t nwell_top]
+    if {[less $well_top $height] || [less [expr {$well_top - $pt}] $r(NW.c)]} {
+        error "template: nwell_top $well_top is under NW.c $r(NW.c) above the PMOS band or inside the row"
+    }
+    set implant [dict get $t psd_bottom]
+    if {[less [expr {$implant - $nt}] $r(pSD.j)]} {
+        error "template: psd_bottom $implant is under pSD.j $r(pSD.j) from the NMOS band"
+    }
+    if {[less [expr {$pb - $implant}] $r(pSD.i)]} {
+        error "template: the PMOS band is under pSD.i $r(pSD.i) inside the pSD band"
+    }
+    set implant_top [dict get $t psd_top]
+    if {[less $implant_top $height] || [less [expr {$implant_top - $pt}] $r(pSD.i)]} {
+        error "template: psd_top $implant_top is under pSD.i $r(pSD.i) above the PMOS band or inside the row"
+    }
+    set contact [dict get $t gate_contact_y]
+    if {![on_grid $contact $pitch]} {
+        error "template: gate_contact_y $contact is not on a track"
+    }
+    set below [expr {$contact - $r(Cnt.a) / 2.0 - $nt}]
+    set above [expr {$pb - $contact - $r(Cnt.a) / 2.0}]
+    if {[less [expr {min($below, $above)}] $r(Cnt.e)]} {
+        error "template: gate contacts on y = $contact are under Cnt.e $r(Cnt.e) from a band"
+    }
+
+    # taps
+    if {[less $r(LU.b) [expr {[dict get $t tap_pitch] / 2.0}]]} {
+        error "template: tap_pitch [dict get $t tap_pitch] leaves Activ over LU.b $r(LU.b) from a tie"
+    }
+    return
+}
+
+# Comparisons on the 5 nm grid, tolerant of binary fractions.
+proc template::same {a b} {
+    expr {abs($a - $b) < 1e-6}
+}
+
+proc template::less {a b} {
+    expr {$a < $b - 1e-6}
+}
+
+proc template::on_grid {value grid} {
+    set steps [expr {$value / $grid}]
+    expr {abs($steps - round($steps)) < 1e-6}
+}
+
+# Track coordinates, for scripts that place pins.
+proc template::track_y {t k} {
+    expr {$k * [dict get $t track_pitch]}
+}
+
+proc template::track_x {t j} {
+    expr {[dict get $t vertical_offset] + $j * [dict get $t vertical_pitch]}
+}

@@ -1,0 +1,57 @@
+# ROW AND SITE
+set row_height        2.94      ;# seven Metal1 tracks
+set site_name         hb_site
+set site_width        0.48      ;# Metal2 track pitch
+set site_symmetry     Y
+set cell_symmetry     {X Y}
+set grid              0.005     ;# Magic internal unit
+
+# SUPPLY RAILS
+set rail_layer        Metal1
+set rail_width        0.28      ;# centred on the cell edge
+set rail_vss_y        0
+set rail_vdd_y        2.94
+
+# ROUTING TRACKS
+set track_pitch       0.42      ;# Metal1 and Metal3, horizontal
+set track_first       1
+set track_last        6
+set pin_track_first   2
+set pin_track_last    5
+set vertical_offset   0.24      ;# Metal2 and Metal4, x = offset + pitch * j
+set vertical_pitch    0.48
+set via1_landing_w    0.29      ;# Metal1 under a Via1, along the track
+set via1_landing_h    0.21
+
+# DEVICE BANDS
+set nmos_bottom       0.27
+set nmos_top          0.95
+set pmos_bottom       1.57
+set pmos_top          2.67
+set gate_contact_y    1.26      ;# GatPoly contacts, on track 3
+set gate_length       0.13
+set devices           {sg13_lv_nmos sg13_lv_pmos}
+
+# WELL AND IMPLANT
+set nwell_bottom      1.26      ;# full cell width
+set nwell_top         2.98      ;# past the cell top, for a row with no mirrored row above
+set psd_bottom        1.26      ;# full cell width, except over an NWell tie
+set psd_top           2.98
+
+# TAPS
+set tap_cell          hb_tap
+set tap_pitch         30        ;# OpenROAD tapcell -distance
+
+# KIT RULES THE TEMPLATE RESTS ON
+set rule(Gat.b)       0.18      ;# GatPoly space
+set rule(Gat.c)       0.18      ;# GatPoly extension over Activ
+set rule(Cnt.a)       0.16      ;# Cont size
+set rule(Cnt.e)       0.14      ;# Cont on GatPoly to Activ
+set rule(M1.a)        0.16      ;# Metal1 width
+set rule(M1.b)        0.18      ;# Metal1 space
+set rule(M1.e_width)  0.30      ;# a wider Metal1 line needs M1.e spacing
+set rule(NW.c)        0.31      ;# NWell enclosure of P+Activ
+set rule(NW.d)        0.31      ;# NWell space to N+Activ
+set rule(pSD.i)       0.30      ;# pSD enclosure of the PMOS band
+set rule(pSD.j)       0.30      ;# pSD space to the NMOS band
+set rule(LU.b)        20        ;# any Activ to its well tie
