@@ -5,6 +5,8 @@ proc cell_checks::load_cell {cell} {
     if {![file isfile $path]} {
         error "no layout $path"
     }
+    # GDS and LEF runs read the same .mag in parallel and never save it.
+    locking disable
     addpath [file join cells $cell]
     load $cell -silent
     if {[cellname list self] ne $cell} {

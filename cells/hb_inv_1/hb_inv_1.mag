@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797708155
+timestamp 1797708299
 << error_p >>
 rect 288 252 314 596
 << nwell >>
@@ -37,24 +37,24 @@ rect 206 328 238 514
 << poly >>
 rect 158 534 184 570
 rect 158 282 184 314
-rect 107 268 184 282
-rect 107 236 121 268
-rect 153 236 184 268
-rect 107 222 184 236
+rect 36 268 184 282
+rect 36 236 50 268
+rect 82 236 184 268
+rect 36 222 184 236
 rect 158 190 184 222
 rect 158 18 184 54
 << polycont >>
-rect 121 236 153 268
+rect 50 236 82 268
 << metal1 >>
 rect 0 560 288 616
 rect 104 514 136 560
 rect 104 318 136 328
 rect 206 514 261 524
 rect 238 328 261 514
-rect 105 268 170 281
-rect 105 236 121 268
-rect 153 236 170 268
-rect 105 223 170 236
+rect 19 268 92 281
+rect 19 236 50 268
+rect 82 236 92 268
+rect 19 223 92 236
 rect 104 176 136 186
 rect 104 28 136 74
 rect 206 176 261 328
@@ -62,7 +62,7 @@ rect 238 74 261 176
 rect 206 64 261 74
 rect 0 -28 288 28
 << labels >>
-flabel metal1 105 223 170 281 0 FreeSans 160 0 0 0 A
+flabel metal1 19 223 92 281 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel metal1 206 64 261 524 0 FreeSans 160 0 0 0 Y
 port 2 nsew signal output
