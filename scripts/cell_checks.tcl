@@ -28,7 +28,10 @@ proc cell_checks::property_um {name} {
 
 # The cell's frame and pSD band against the template.
 proc cell_checks::frame {t cell} {
-    set box [property_um FIXED_BBOX]
+    frame_check $t $cell [property_um FIXED_BBOX] [property_um MASKHINTS_PSD]
+}
+
+proc cell_checks::frame_check {t cell box band} {
     if {[llength $box] != 4} {
         error "$cell has no FIXED_BBOX"
     }
@@ -42,13 +45,15 @@ proc cell_checks::frame {t cell} {
         error "$cell width $x2 is not a whole number of sites"
     }
 
-    set band [property_um MASKHINTS_PSD]
     if {[llength $band] == 0 || [llength $band] % 4 != 0} {
         error "$cell has no MASKHINTS_PSD band"
     }
     set bottom [dict get $t psd_bottom]
     set top [dict get $t psd_top]
     foreach {bx1 by1 bx2 by2} $band {
+        if {![template::less $bx1 $bx2] || ![template::less $by1 $by2]} {
+            error "$cell MASKHINTS_PSD rectangle $bx1 $by1 $bx2 $by2 is empty"
+        }
         if {[template::less $bx1 0] || [template::less $x2 $bx2]
             || [template::less $by1 $bottom] || [template::less $top $by2]} {
             error "$cell MASKHINTS_PSD rectangle $bx1 $by1 $bx2 $by2 lies outside the band"

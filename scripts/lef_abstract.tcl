@@ -18,7 +18,11 @@ proc lef_abstract::metal_pins {text} {
         if {$first eq "PORT"} {
             set in_port 1
             set keep 1
+            set metal 0
         } elseif {$first eq "END" && $in_port && [llength $words] == 1} {
+            if {!$metal} {
+                error "lef: line $number: a PORT has no metal left"
+            }
             set in_port 0
             set keep 1
         } elseif {$in_port && $first eq "LAYER"} {
@@ -26,7 +30,9 @@ proc lef_abstract::metal_pins {text} {
                 error "lef: line $number: cannot read \"$line\""
             }
             set keep [expr {[lindex $words 1] in $metals}]
-            if {!$keep} {
+            if {$keep} {
+                set metal 1
+            } else {
                 incr dropped
                 continue
             }

@@ -9,7 +9,7 @@ namespace eval template {
     }
     variable words {site_name site_symmetry cell_symmetry rail_layer devices tap_cell}
     variable integers {track_first track_last pin_track_first pin_track_last}
-    variable rules {Gat.b Gat.c Cnt.a Cnt.e M1.a M1.b M1.e_width NW.c NW.d pSD.i pSD.j LU.b}
+    variable rules {Gat.a Gat.b Gat.c Cnt.a Cnt.e M1.a M1.b M1.e_width V1.a V1.c V1.c1 NW.c NW.d pSD.i pSD.j LU.b}
 }
 
 # Reads a template file and returns it as a dict, with the kit rules under
@@ -29,13 +29,15 @@ proc template::read {path} {
     close $channel
 
     # PARSE IN A SAFE INTERPRETER
+    # Evaluate through eval so that errorInfo carries the line of the file; a
+    # top-level script names no line, and a proc names a line of its body.
     set parser [interp create -safe]
-    set status [catch {$parser eval $text} message]
+    set status [catch {$parser eval [list eval $text]} message]
     if {$status} {
-        set line [$parser eval {set ::errorInfo}]
+        set trace [$parser eval {set ::errorInfo}]
         interp delete $parser
-        regexp {line (\d+)} $line -> number
-        if {[info exists number]} {
+        set number [lindex [regexp -all -inline {\("eval" body line (\d+)\)} $trace] end]
+        if {$number ne ""} {
             error "template: $path line $number: $message"
         }
         error "template: $path: $message"
@@ -76,7 +78,7 @@ proc template::read {path} {
             if {![string is integer -strict $value]} {
                 error "template: $path: $name is not a whole number: $value"
             }
-        } elseif {![string is double -strict $value]} {
+        } elseif {![decimal $value]} {
             error "template: $path: $name is not a number: $value"
         }
     }
@@ -87,7 +89,7 @@ proc template::read {path} {
         if {![dict exists $values rule $name]} {
             error "template: $path: rule($name) is missing"
         }
-        if {![string is double -strict [dict get $values rule $name]]} {
+        if {![decimal [dict get $values rule $name]]} {
             error "template: $path: rule($name) is not a number"
         }
     }
@@ -103,6 +105,11 @@ proc template::read {path} {
 
 # GEOMETRY LIMITS
 proc template::check {t} {
+    foreach name {grid track_pitch vertical_pitch gate_length tap_pitch} {
+        if {![less 0 [dict get $t $name]]} {
+            error "template: $name [dict get $t $name] is not positive"
+        }
+    }
     set grid [dict get $t grid]
     foreach name {row_height site_width rail_width rail_vss_y rail_vdd_y track_pitch
                   vertical_offset vertical_pitch via1_landing_w via1_landing_h
@@ -116,7 +123,8 @@ proc template::check {t} {
     set height [dict get $t row_height]
     set pitch [dict get $t track_pitch]
     set rail [dict get $t rail_width]
-    foreach name {Gat.b Gat.c Cnt.a Cnt.e M1.a M1.b M1.e_width NW.c NW.d pSD.i pSD.j LU.b} {
+    variable rules
+    foreach name $rules {
         set r($name) [dict get $t rule $name]
     }
 
@@ -145,7 +153,22 @@ proc template::check {t} {
         error "template: rail_width $rail is under M1.a $r(M1.a)"
     }
     if {[less $r(M1.e_width) $rail]} {
-        error "template: rail_width $rail is a wide line (over $r(M1.e_width))"
+        error "template: rail_width $rail is a wide line, over M1.e_width $r(M1.e_width)"
+    }
+
+    # Via1 landing size
+    set along [expr {$r(V1.a) + 2 * $r(V1.c1)}]
+    set across [expr {$r(V1.a) + 2 * $r(V1.c)}]
+    if {[less [dict get $t via1_landing_w] $along]} {
+        error "template: via1_landing_w [dict get $t via1_landing_w] does not hold Via1 (V1.a) with V1.c1 on both ends"
+    }
+    if {[less [dict get $t via1_landing_h] $across]} {
+        error "template: via1_landing_h [dict get $t via1_landing_h] does not hold Via1 (V1.a) with V1.c on both sides"
+    }
+
+    # gate length
+    if {[less [dict get $t gate_length] $r(Gat.a)]} {
+        error "template: gate_length [dict get $t gate_length] is under Gat.a $r(Gat.a)"
     }
 
     # Via1 landings on the pin tracks clear both rails
@@ -211,6 +234,11 @@ proc template::check {t} {
         error "template: tap_pitch [dict get $t tap_pitch] leaves Activ over LU.b $r(LU.b) from a tie"
     }
     return
+}
+
+# string is double also takes NaN, Inf and hex, which break the grid arithmetic.
+proc template::decimal {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
 # Comparisons on the 5 nm grid, tolerant of binary fractions.
