@@ -262,6 +262,13 @@ pin capacitance is cut short in the same way. At 0.001 pF the error is
 0.3 fJ, which a one-point hand check at the smallest load cannot see. The
 rule below narrows the early stop of finding 8.
 
+We ran the case on the extracted ``hb_inv_1`` at tt with the deck
+``tests/cases/early_stop_energy.sp`` (from ``build/sim`` after
+``signoff extract``, with the kit's ``.spiceinit`` beside it, at commit
+c5ae95b). Into 0.3 pF the supply had given 349 fJ when the output passed
+80% and 436 fJ once it had settled, against CV² = 432 fJ. Stopped at the
+threshold, internal energy would read -83 fJ.
+
 :Rule: Only delay and slew runs end at the last threshold. Energy and
    charge runs continue until the input ramp, the output and the internal
    nodes have settled, and the hand check is made at the largest load.
