@@ -1,5 +1,15 @@
 namespace eval cell_checks {}
 
+# Reads the template, loads the cell named in the environment and checks
+# its frame; gives the template.
+proc cell_checks::prepare {} {
+    global env
+    set t [template::read tech/template.tcl]
+    load_cell $env(CELL)
+    frame $t $env(CELL)
+    return $t
+}
+
 proc cell_checks::load_cell {cell} {
     set path [file join cells $cell $cell.mag]
     if {![file isfile $path]} {

@@ -2,14 +2,11 @@ source scripts/template_reader.tcl
 source scripts/cell_checks.tcl
 
 if {[catch {
-    set t [template::read tech/template.tcl]
-    set cell $env(CELL)
+    cell_checks::prepare
     set out $env(OUT)
-    cell_checks::load_cell $cell
-    cell_checks::frame $t $cell
     gds write $out
     if {![file exists $out]} {
-        error "gds: Magic wrote no $out"
+        error "Magic wrote no $out"
     }
 } message]} {
     puts stderr "gds: $message"

@@ -3,11 +3,9 @@ source scripts/cell_checks.tcl
 source scripts/lef_abstract.tcl
 
 if {[catch {
-    set t [template::read tech/template.tcl]
+    set t [cell_checks::prepare]
     set cell $env(CELL)
     set out $env(OUT)
-    cell_checks::load_cell $cell
-    cell_checks::frame $t $cell
 
     # Properties apply to this run only; the .mag is not saved.
     if {[property LEFclass] eq ""} {

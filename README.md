@@ -36,7 +36,7 @@ Sign-off is `signoff run signoff/huddle_booth.toml`, run whole by `make test`. I
 | --- | --- |
 | `tech/` | the row template |
 | `cells/CELL/` | layout (.mag) and schematic (.cdl) of each cell |
-| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader |
+| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the CI tool check |
 | `lef/` | committed LEF abstracts, equal to the rebuilt ones |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the signoff configuration, the locked specification limits and the pending list |
