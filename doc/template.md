@@ -59,6 +59,8 @@ awk '/^(MACRO|SITE)/ {m = $2} /^ *SIZE/ {printf "%-14s %5.2f x %4.2f um %7.4f um
 | `hb_fill_1` | 0.48 x 2.94 | 1.4112 | sg13g2_fill_1 | 0.48 x 3.78 | 1.8144 | 0.78 |
 | `hb_tap` | 0.96 x 2.94 | 2.8224 | none (the kit ties the wells in every cell) | | | |
 
+signoff's lvs check reports the same four areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures.
+
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
 Against the kit the seven-track row saves 22% on every cell of the same width. Whether it beats an eight-track row depends on the denser cells, so the eight-track draw of `hb_inv_1` and `hb_xor_xnor2_1` is made once the XOR-XNOR cell exists (row `release1:template:eight_tracks` in `signoff/pending`).
