@@ -1,5 +1,7 @@
 CELLS := hb_tap hb_fill_1 hb_tie hb_inv_1
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS := $(shell nproc)
@@ -42,8 +44,8 @@ views: all
 
 # TESTS AND SIGN-OFF
 test: all
-	@$(STAGE) "own tests" tclsh tests/all.tcl
-	@$(STAGE) "signoff run" signoff run signoff/huddle_booth.toml
+	@$(MAKE) --no-print-directory own-tests
+	@$(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

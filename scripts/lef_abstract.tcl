@@ -9,7 +9,6 @@ proc lef_abstract::metal_pins {text} {
     set out {}
     set in_port 0
     set keep 1
-    set dropped 0
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -30,12 +29,10 @@ proc lef_abstract::metal_pins {text} {
                 error "lef: line $number: cannot read \"$line\""
             }
             set keep [expr {[lindex $words 1] in $metals}]
-            if {$keep} {
-                set metal 1
-            } else {
-                incr dropped
+            if {!$keep} {
                 continue
             }
+            set metal 1
         } elseif {$in_port && $first ni {RECT POLYGON CLASS ""}} {
             error "lef: line $number: cannot read \"$line\""
         }

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs one build stage and prints its elapsed time, whatever its outcome.
 name=$1
 shift
 start=$(date +%s.%N)

@@ -28,6 +28,6 @@ echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || fail "tclsh has no t
 for tool in magic netgen ngspice klayout openroad yosys signoff; do
     command -v "$tool" >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
-[ -f "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ] \
-    || fail "no ihp-sg13g2 kit under PDK_ROOT=$PDK_ROOT"
+[ -f "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ] \
+    || fail "no ihp-sg13g2 kit under PDK_ROOT=${PDK_ROOT:-(unset)}"
 echo "tools: all found"

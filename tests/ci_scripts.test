@@ -67,4 +67,9 @@ test ci_scripts-2.4 {a kit folder without ihp-sg13g2 fails} -body {
     list $code [string match "*no ihp-sg13g2 kit under PDK_ROOT=*nokit*" $output]
 } -result {1 1}
 
+test ci_scripts-2.5 {an unset PDK_ROOT fails with a message, not a shell error} -body {
+    lassign [run env -u PDK_ROOT PATH=[tool_path none] bash $tools] code output
+    list $code [string match "*no ihp-sg13g2 kit under PDK_ROOT=(unset)*" $output]
+} -result {1 1}
+
 cleanupTests
