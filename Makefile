@@ -10,13 +10,23 @@ STAGE := scripts/stage.sh
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/hb_site.lef
 TEMPLATE := tech/template.tcl scripts/template_reader.tcl scripts/cell_checks.tcl
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+CHARACTERISER := $(wildcard scripts/char/*.tcl)
+LIMITS := signoff/huddle_booth.limits.toml
+TYPICAL := build/lib/huddle_booth_typ_1p20V_25C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layout views test own-tests signoff clean
+.PHONY: all layout extract characterise verilog views test own-tests signoff signoff-domino clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all:
 	@$(STAGE) "GDS, LEF and site LEF" $(MAKE) --no-print-directory -j$(JOBS) layout
+	@$(STAGE) "signoff extract" $(MAKE) --no-print-directory extract
+	@$(STAGE) "characterisation" $(MAKE) --no-print-directory characterise
+	@$(STAGE) "Verilog" $(MAKE) --no-print-directory verilog
 
 layout: $(GDS) $(LEF)
 
@@ -38,9 +48,36 @@ build/lef/hb_site.lef: scripts/site.tcl tech/template.tcl scripts/template_reade
 	@tclsh scripts/site.tcl tech/template.tcl $@
 	@echo "lef   hb_site"
 
+# EXTRACTION AND CHARACTERISATION
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/huddle_booth.toml
+	@signoff extract signoff/huddle_booth.toml $(CELLS) > build/extract.log 2>&1 \
+	    || { tail -n 20 build/extract.log; exit 1; }
+	@echo "extracted $(CELLS)"
+
+# The corners and the Liberty names come from the limits file, so one stamp
+# stands for every Liberty file.
+characterise: build/lib/done
+
+build/lib/done: $(EXTRACTED) $(DESCRIPTIONS) $(CHARACTERISER) $(LIMITS) $(LEF)
+	@rm -rf build/lib
+	@tclsh scripts/char/characterise.tcl -jobs $(JOBS) $(LIMITS) build/lib build/char $(CELLS)
+	@touch $@
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/done scripts/verilog.tcl scripts/char/liberty.tcl
+	@rm -rf build/verilog
+	@tclsh scripts/verilog.tcl $(TYPICAL) build/verilog
+	@echo "verilog $(CELLS)"
+
 # COMMITTED VIEWS
 views: all
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp $(VERILOG) verilog/
 
 # TESTS AND SIGN-OFF
 test: all

@@ -1,0 +1,2 @@
+pin A input
+pin Y output -function "!A"
