@@ -1,0 +1,344 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root scripts char engine.tcl]
+source [file join $root scripts char limits.tcl]
+source [file join $root scripts char liberty.tcl]
+
+set typical_corner [lindex [limits::corners [file join $root signoff huddle_booth.limits.toml]] 0]
+set inverter [cell::read [file join $root cells hb_inv_1 hb_inv_1.tcl]]
+set inverter_netlist [file join $root build extracted hb_inv_1.spice]
+set typical_liberty [file join $root build lib huddle_booth_typ_1p20V_25C.lib]
+
+# Candidate -> index -> {delay slew}, from a list of delays per index.
+proc candidates {args} {
+    set result [dict create]
+    foreach {name delays} $args {
+        set index 0
+        foreach delay $delays {
+            dict set result $name $index [list $delay 1e-11]
+            incr index
+        }
+    }
+    return $result
+}
+
+# SLOWEST STATE
+# The two states swap places between the first and the last point, as the
+# side states of an XOR arc do between the corners of the grid.
+test char-1.1 {the slowest state is picked at each point, and the order flips} -body {
+    char::slowest [candidates 0 {20e-12 30e-12 40e-12} 1 {25e-12 30e-12 35e-12}]
+} -result {0 1 1 0 2 0}
+
+test char-1.2 {the same states listed the other way round give the same pick} -body {
+    char::slowest [candidates 1 {25e-12 30e-12 35e-12} 0 {20e-12 30e-12 40e-12}]
+} -result {0 1 1 1 2 0}
+
+test char-1.3 {a tie goes to the first state listed} -body {
+    list [dict get [char::slowest [candidates a {30e-12} b {30e-12}]] 0] \
+        [dict get [char::slowest [candidates b {30e-12} a {30e-12}]] 0]
+} -result {a b}
+
+# COARSE DISCARD
+test char-2.1 {a state just over 5% faster than the slowest is dropped} -body {
+    char::survivors [candidates slow {100e-12} fast {94.9e-12}]
+} -result {slow 0 fast {}}
+
+test char-2.2 {a state just under 5% faster is kept} -body {
+    char::survivors [candidates slow {100e-12} fast {95.1e-12}]
+} -result {slow 0 fast 0}
+
+test char-2.3 {the other order gives the same survivors} -body {
+    list [char::survivors [candidates fast {94.9e-12} slow {100e-12}]] \
+        [char::survivors [candidates fast {95.1e-12} slow {100e-12}]]
+} -result {{fast {} slow 0} {fast 0 slow 0}}
+
+test char-2.4 {under 1 ps apart a state is kept whatever the share} -body {
+    char::survivors [candidates slow {10e-12} fast {9.1e-12}]
+} -result {slow 0 fast 0}
+
+test char-2.5 {where the slowest delay is not positive every state is kept} -body {
+    char::survivors [candidates slow {-10e-12} fast {-30e-12}]
+} -result {slow 0 fast 0}
+
+test char-2.6 {the states flip across the grid and each is kept where it is slow} -body {
+    char::survivors [candidates 0 {50e-12 100e-12} 1 {100e-12 50e-12}]
+} -result {0 1 1 0}
+
+# STEP ACCURACY RULE
+test char-3.1 {at 100 ps the allowance is 1%} -body {
+    list [char::agrees 100e-12 100.99e-12] [char::agrees 100e-12 101.01e-12] \
+        [char::agrees 100e-12 99.01e-12] [char::agrees 100e-12 98.99e-12]
+} -result {1 0 1 0}
+
+test char-3.2 {at 20 ps the allowance is 0.5 ps} -body {
+    list [char::agrees 20e-12 20.49e-12] [char::agrees 20e-12 20.51e-12] \
+        [char::agrees 20e-12 19.51e-12] [char::agrees 20e-12 19.49e-12]
+} -result {1 0 1 0}
+
+test char-3.3 {a negative delay is judged on its size} -body {
+    list [char::agrees -100e-12 -100.99e-12] [char::agrees -100e-12 -101.01e-12]
+} -result {1 0}
+
+# NGSPICE OUTPUT
+set good_output {
+Note: No compatibility mode selected!
+Circuit: * fine delay
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+1 : condition met: stop  when v(y) < 0.24 when time > 2.5e-11
+doAnalyses: pause requested
+tran simulation interrupted
+hb_delay            =  1.817926e-11 targ=  4.367926e-11 trig=  2.550000e-11
+HB delay 0 1.81793E-11 9.61661E-12 31
+12: condition met: stop  when v(y) < 0.24 when time > 2.5e-11
+HB delay 1 2.5E-11 1.2E-11 40
+Note: Simulation executed from .control section 
+}
+
+test char-4.1 {routine output with both points reads} -body {
+    char::read_output $good_output delay 3 {0 1}
+} -result {0 {1.81793E-11 9.61661E-12 31} 1 {2.5E-11 1.2E-11 40}}
+
+test char-4.2 {a missing point fails} -body {
+    char::read_output $good_output delay 3 {0 1 2}
+} -returnCodes error -result {char: no result for point 2}
+
+test char-4.3 {an error line fails} -body {
+    char::read_output "$good_output\nError: measure  hb_delay  trig(TRIG) : out of interval\n" delay 3 {0 1}
+} -returnCodes error -match glob -result {char: ngspice line *: Error: measure*}
+
+test char-4.4 {an aborted transient fails} -body {
+    char::read_output "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-21: trouble with node \"y\"\n$good_output" delay 3 {0 1}
+} -returnCodes error -match glob -result {char: ngspice line 1: doAnalyses: TRAN:  Timestep too small*}
+
+test char-4.5 {a result with a measurement missing fails} -body {
+    char::read_output [string map {{HB delay 1 2.5E-11 1.2E-11 40} {HB delay 1 2.5E-11  40}} $good_output] delay 3 {0 1}
+} -returnCodes error -match glob -result {char: unreadable result line *: HB delay 1 2.5E-11  40}
+
+test char-4.6 {a result that is not a number fails} -body {
+    char::read_output [string map {{HB delay 1 2.5E-11} {HB delay 1 nan}} $good_output] delay 3 {0 1}
+} -returnCodes error -match glob -result {char: unreadable result line *}
+
+test char-4.7 {a result of another kind fails} -body {
+    char::read_output [string map {{HB delay 1} {HB energy 1}} $good_output] delay 3 {0 1}
+} -returnCodes error -match glob -result {char: unreadable result line *}
+
+test char-4.8 {a point printed twice fails} -body {
+    char::read_output "$good_output\nHB delay 1 2.5E-11 1.2E-11 40\n" delay 3 {0 1}
+} -returnCodes error -match glob -result {char: unexpected result line *}
+
+test char-4.9 {an unknown line fails} -body {
+    char::read_output "$good_output\nWarning: vin_a: no DC value, transient time 0 value used\n" delay 3 {0 1}
+} -returnCodes error -match glob -result {char: ngspice line *: Warning: *}
+
+# ENERGY AND LEAKAGE BY HAND
+# 0.48 pJ drawn, 0.468 pJ into the load; 50 pW for 1 ns and 100 pW for 9 ns
+# of leakage are 0.95 aJ.
+test char-5.1 {a rising output gives the drawn energy less the load's and the leakage} -body {
+    format %.7f [char::internal_energy 1.2 rise -0.4e-12 0.39e-12 50 100 1e-9 10e-9]
+} -result 0.0119990
+
+test char-5.2 {a falling output keeps the load's charge out of the sum} -body {
+    format %.7f [char::internal_energy 1.2 fall -0.4e-12 0.39e-12 50 100 1e-9 10e-9]
+} -result 0.4799990
+
+test char-5.3 {leakage before and after the edge are not swapped} -body {
+    format %.7f [char::internal_energy 1.2 fall 0 0 100 50 1e-9 10e-9]
+} -result -0.0000006
+
+test char-5.4 {an input held high adds its source's power to the state's} -body {
+    list [format %.4f [char::state_power 1.2 {A 1 B 0} {-50e-12 -20e-12 -30e-12}]] \
+        [format %.4f [char::state_power 1.2 {A 0 B 1} {-50e-12 -20e-12 -30e-12}]]
+} -result {84.0000 96.0000}
+
+# LIBERTY DATA
+test char-6.1 {a table row follows the slew and a column the load} -body {
+    set values [dict create]
+    for {set index 0} {$index < 49} {incr index} {
+        dict set values $index $index
+    }
+    set table [char::table $values]
+    list [lindex $table 0 6] [lindex $table 6 0] [llength $table]
+} -result {6 42 7}
+
+test char-6.2 {a table with a point missing fails} -body {
+    set values [dict create]
+    for {set index 0} {$index < 49} {incr index} {
+        if {$index != 17} {
+            dict set values $index 0.1
+        }
+    }
+    char::table $values
+} -returnCodes error -result {char: no value at slew 0.174 ns and load 0.0648 pF}
+
+proc capacitance_data {rise fall} {
+    set description [dict create name hb_probe role logic inputs {A B} outputs {} probes {} \
+        pins {A {direction input function {}} B {direction input function {}}}]
+    set char::results(hb_probe/tt) [dict create groups {} \
+        leakage {{when !A&!B value 1.0} {when !A&B value 2.0} {when A&!B value 3.0} {when A&B value 4.0}} \
+        capacitance [dict create A [dict create rise $rise fall $fall] B [dict create rise {1e-3 1e-3} fall {1e-3 1e-3}]]]
+    set data [char::cell_data $description $::typical_corner [file join $::root tests cases hb_inv_1.lef]]
+    dict get $data pins A
+}
+
+test char-6.3 {pin capacitance is the largest side state's, in either order} -body {
+    set first [capacitance_data {2e-3 3e-3} {2.5e-3 1e-3}]
+    set second [capacitance_data {3e-3 2e-3} {1e-3 2.5e-3}]
+    list [dict get $first capacitance] [lmap value [dict get $first rise_capacitance_range] {expr {$value * 1e4}}] \
+        [dict get $second capacitance] [lmap value [dict get $second fall_capacitance_range] {expr {$value * 1e4}}]
+} -result {0.003 {20.0 30.0} 0.003 {10.0 25.0}}
+
+test char-6.4 {the fall capacitance wins where it is larger} -body {
+    dict get [capacitance_data {2e-3 2e-3} {4e-3 1e-3}] capacitance
+} -result 0.004
+
+test char-6.5 {the cell leakage is the mean of its states} -body {
+    capacitance_data {2e-3 3e-3} {2.5e-3 1e-3}
+    format %.3f [dict get [char::cell_data [dict create name hb_probe role logic inputs {A B} outputs {} probes {} \
+        pins {A {direction input function {}} B {direction input function {}}}] $typical_corner \
+        [file join $root tests cases hb_inv_1.lef]] cell_leakage]
+} -result 2.500
+
+test char-6.6 {a LEF with no SIZE fails} -body {
+    char::area [makeFile "MACRO hb_probe\nEND hb_probe\n" nosize.lef]
+} -returnCodes error -match glob -result {char: * has no SIZE}
+
+# DECKS
+test char-7.1 {a missing netlist fails} -body {
+    char::plan $inverter $typical_corner [file join [temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result {char: no extracted netlist *none.spice}
+
+test char-7.2 {a netlist without the cell fails} -body {
+    char::ports [makeFile ".subckt hb_other A Y VDD VSS\n.ends\n" other.spice] hb_inv_1
+} -returnCodes error -match glob -result {char: * has no subcircuit hb_inv_1}
+
+test char-7.3 {a pin of the description that is not a port fails} -body {
+    set netlist [makeFile ".subckt hb_inv_1 A Z VDD VSS\n.ends\n" renamed.spice]
+    char::plan $inverter $typical_corner $netlist
+} -returnCodes error -match glob -result {char: port Z of hb_inv_1 is not in its description}
+
+test char-7.4 {a falling input starts its operating point high} -body {
+    set case [dict create edge fall out rise side {}]
+    set job [char::fixed_delay_job $inverter $typical_corner [makeFile ".subckt hb_inv_1 A Y VDD VSS\n.ends\n" ports.spice] \
+        $case A Y [list [dict create index 0 slew 0.0186 load 0.001 step 1e-12]]]
+    regexp -line {^alter vin_a dc = (\S+)$} [dict get $job text] -> level
+    set level
+} -result 1.2
+
+# SIMULATION
+# These run ngspice on the netlist that signoff extract writes, so the cells
+# must have been built first (make).
+proc inverter_results {} {
+    global inverter typical_corner inverter_netlist
+    if {![file isfile $inverter_netlist]} {
+        error "no $inverter_netlist: run make first"
+    }
+    if {![info exists char::results(hb_inv_1/tt)] || ![dict exists $char::results(hb_inv_1/tt) groups A>Y/rise energy 48]} {
+        char::run_pool [char::plan $inverter $typical_corner $inverter_netlist] [exec nproc] \
+            [file join [temporaryDirectory] pool]
+    }
+    return $char::results(hb_inv_1/tt)
+}
+
+# The step rule is hardest where a slow input meets a light load: the output
+# switches in a small part of the ramp.
+test char-8.1 {at 2.5074 ns and 1 fF both edges agree with a 1 ps step run} -body {
+    set result [inverter_results]
+    set verdicts {}
+    foreach out {rise fall} {
+        set entry [dict get $result groups A>Y/$out]
+        set case [lindex [dict get $entry candidates] 0]
+        set point [lindex [char::grid_points fine] 42]
+        dict set point step 1e-12
+        set job [char::fixed_delay_job $inverter $typical_corner $inverter_netlist $case A Y [list $point]]
+        lassign [dict get [char::run_one $job [file join [temporaryDirectory] fixed_$out]] 42] delay slew
+        lassign [dict get $entry fine 0 42] our_delay our_slew
+        lappend verdicts [char::agrees $delay $our_delay] [char::agrees $slew $our_slew]
+    }
+    set verdicts
+} -result {1 1 1 1}
+
+proc first_point {job} {
+    lindex [dict get $job points] 0
+}
+
+test char-8.2 {an output edge under ten steps runs again at its slew over 12.5} -body {
+    inverter_results
+    set job [char::delay_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 1]]]
+    set again [char::DelayDone $job {3 {1e-10 2.5e-11 50}}]
+    set point [first_point [lindex $again 0]]
+    list [llength $again] [format %.3g [dict get $point step]] [dict get $point pass]
+} -result {1 2e-12 2}
+
+test char-8.3 {an output edge still under ten steps after three runs fails} -body {
+    inverter_results
+    set job [char::delay_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 3]]]
+    char::DelayDone $job {3 {1e-10 2.5e-11 50}}
+} -returnCodes error -match glob -result {char: hb_inv_1/tt * point 3: output edge of 2.5e-11 s still under 10 steps after 3 runs}
+
+test char-8.4 {an edge of exactly ten steps is kept} -body {
+    inverter_results
+    set job [char::delay_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 2.5e-12 pass 3]]]
+    char::DelayDone $job {3 {1e-10 2.5e-11 50}}
+    lrange [dict get $char::results(hb_inv_1/tt) groups A>Y/rise fine 0 3] 0 1
+} -result {1e-10 2.5e-11}
+
+proc energy_probe {pass} {
+    global inverter typical_corner inverter_netlist
+    char::energy_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 {0} $pass
+}
+
+test char-8.5 {an energy run whose output still moves 1.3 mV runs again, longer} -body {
+    inverter_results
+    set first [energy_probe 1]
+    set again [char::EnergyDone $first {0 {-1e-14 -1e-15 1e-15 1.1987 1.2}}]
+    set point [first_point [lindex $again 0]]
+    list [dict get $point pass] [expr {[dict get $point end] > [dict get [first_point $first] end]}]
+} -result {2 1}
+
+test char-8.6 {an energy run that has not settled after three runs fails} -body {
+    inverter_results
+    char::EnergyDone [energy_probe 3] {0 {-1e-14 -1e-15 1e-15 1.1987 1.2}}
+} -returnCodes error -match glob -result {char: hb_inv_1/tt energy * point 0: not settled after 3 runs}
+
+test char-8.7 {an energy run whose output moves 1.1 mV is settled} -body {
+    inverter_results
+    char::EnergyDone [energy_probe 3] {0 {-1e-14 -1e-15 1e-15 1.1989 1.2}}
+} -result {}
+
+# A deck written by hand, apart from the characteriser, at a 1 ps step, at
+# the largest load where a run that stops early would lose energy. A factor
+# of 2 or a swapped edge lies far outside these bounds: at this point the
+# falling edge gives 878 ps, 983 ps and -0.17 fJ.
+test char-9.1 {one point of the typical Liberty against a second simulation} -body {
+    if {![file isfile $typical_liberty]} {
+        error "no $typical_liberty: run make first"
+    }
+    set deck [string map [list MODELS [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        NETLIST $inverter_netlist] [read_bytes [file join $root tests cases hb_inv_1_point.sp]]]
+    set folder [file join [temporaryDirectory] point]
+    file mkdir $folder
+    char::write_file [file join $folder .spiceinit] [char::spiceinit]
+    char::write_file [file join $folder point.sp] $deck
+    set output [exec sh -c {cd "$1" && ngspice -b point.sp 2>&1} sh $folder]
+    regexp -line {^POINT (\S+) (\S+) (\S+) (\S+) (\S+)$} $output -> delay slew drawn internal settled
+
+    set liberty [liberty::read $typical_liberty]
+    set pin [dict get $liberty cells hb_inv_1 pins Y]
+    set timing [lindex [dict get $pin timing] 0]
+    set power [lindex [dict get $pin internal_power] 0]
+    set table_delay [expr {[lindex [dict get $timing cell_rise values] 3 6] * 1e-9}]
+    set table_slew [expr {[lindex [dict get $timing rise_transition values] 3 6] * 1e-9}]
+    set table_energy [expr {[lindex [dict get $power rise_power values] 3 6] * 1e-12}]
+    list [char::agrees $delay $table_delay] [char::agrees $slew $table_slew] \
+        [expr {abs($table_energy - $internal) < 0.1 * abs($internal)}] \
+        [expr {abs($drawn - 0.3e-12 * 1.2 * 1.2) < 0.02 * 0.3e-12 * 1.2 * 1.2}]
+} -result {1 1 1 1}
+
+cleanupTests
