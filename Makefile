@@ -80,17 +80,24 @@ views: all
 	cp $(VERILOG) verilog/
 
 # TESTS AND SIGN-OFF
+# Every stage runs, and the target fails afterwards if any of them failed.
 test: all
-	@$(MAKE) --no-print-directory own-tests
-	@$(MAKE) --no-print-directory signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	$(MAKE) --no-print-directory own-tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory signoff-domino || status=1; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 own-tests:
 	@$(STAGE) "own tests" tclsh tests/all.tcl
 
 signoff: all
 	@$(STAGE) "signoff run" signoff run signoff/huddle_booth.toml
+
+signoff-domino:
+	@$(STAGE) "signoff run, domino corners" signoff run signoff/huddle_booth_domino.toml
 
 clean:
 	rm -rf build

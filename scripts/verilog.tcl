@@ -1,125 +1,51 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] char liberty.tcl]
 
-namespace eval verilog {
-    variable tokens {}
-    variable position 0
-    variable where ""
-}
+source [file join [file dirname [file normalize [info script]]] char cell.tcl]
+
+namespace eval verilog {}
 
 # FUNCTION TRANSLATION
-# Each parse step returns a node {kind text}; kind is "atom" for names,
-# constants and negations, "operation" for an operator chain.
+# The function is parsed with Liberty's precedence and written back with
+# parentheses wherever Verilog's would group it differently.
 proc verilog::expression {function inputs context} {
-    variable tokens
-    variable position
-    variable where
-
-    set where "$context: cannot translate \"$function\""
-    if {[regexp {[^A-Za-z0-9_!'&*|+^() \t]} $function character]} {
-        error "verilog: $where: \"$character\" is not a Liberty operator"
+    if {[catch {cell::parse $function} tree]} {
+        error "verilog: $context: cannot translate \"$function\": $tree"
     }
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()]} $function]
-    set position 0
-    if {![llength $tokens]} {
-        error "verilog: $where: it is empty"
+    foreach name [cell::support $tree] {
+        if {$name ni $inputs} {
+            error "verilog: $context: cannot translate \"$function\": $name is not an input of the cell"
+        }
     }
-    set node [parse_or $inputs]
-    if {$position < [llength $tokens]} {
-        error "verilog: $where: unexpected \"[lindex $tokens $position]\""
-    }
-    lindex $node 1
+    lindex [Emit $tree] 1
 }
 
-proc verilog::chain {operator operands} {
-    if {[llength $operands] == 1} {
-        return [lindex $operands 0]
+# Returns {kind text}: kind is "atom" for names, constants and negations, and
+# "operation" for a chain of one operator.
+proc verilog::Emit {tree} {
+    lassign $tree kind first second
+    switch -- $kind {
+        const {return [list atom 1'b$first]}
+        pin {return [list atom $first]}
+        not {
+            lassign [Emit $first] inner text
+            return [list atom [expr {$inner eq "operation" ? "~($text)" : "~$text"}]]
+        }
     }
+    set operator [dict get {and & or | xor ^} $kind]
     set parts {}
-    foreach operand $operands {
-        lassign $operand kind text
-        lappend parts [expr {$kind eq "operation" ? "($text)" : $text}]
+    foreach operand [Operands $kind $tree] {
+        lassign [Emit $operand] inner text
+        lappend parts [expr {$inner eq "operation" ? "($text)" : $text}]
     }
     list operation [join $parts " $operator "]
 }
 
-proc verilog::parse_or {inputs} {
-    variable tokens
-    variable position
-    set operands [list [parse_and $inputs]]
-    while {[lindex $tokens $position] in {| +}} {
-        incr position
-        lappend operands [parse_and $inputs]
+proc verilog::Operands {kind tree} {
+    if {[lindex $tree 0] ne $kind} {
+        return [list $tree]
     }
-    chain | $operands
-}
-
-proc verilog::parse_and {inputs} {
-    variable tokens
-    variable position
-    set operands [list [parse_xor $inputs]]
-    while {[lindex $tokens $position] in {& *}} {
-        incr position
-        lappend operands [parse_xor $inputs]
-    }
-    chain & $operands
-}
-
-proc verilog::parse_xor {inputs} {
-    variable tokens
-    variable position
-    set operands [list [parse_unary $inputs]]
-    while {[lindex $tokens $position] eq "^"} {
-        incr position
-        lappend operands [parse_unary $inputs]
-    }
-    chain ^ $operands
-}
-
-proc verilog::negate {node} {
-    lassign $node kind text
-    list atom [expr {$kind eq "operation" ? "~($text)" : "~$text"}]
-}
-
-proc verilog::parse_unary {inputs} {
-    variable tokens
-    variable position
-    variable where
-
-    set token [lindex $tokens $position]
-    if {$token eq "!"} {
-        incr position
-        return [negate [parse_unary $inputs]]
-    }
-    incr position
-    if {$token eq "("} {
-        set node [parse_or $inputs]
-        if {[lindex $tokens $position] ne ")"} {
-            error "verilog: $where: a parenthesis is not closed"
-        }
-        incr position
-    } elseif {$token in {0 1}} {
-        set node [list atom 1'b$token]
-    } elseif {[regexp {^[A-Za-z_]} $token]} {
-        if {$token ni $inputs} {
-            error "verilog: $where: $token is not an input of the cell"
-        }
-        set node [list atom $token]
-    } elseif {$token eq ""} {
-        error "verilog: $where: it ends where an operand is due"
-    } else {
-        error "verilog: $where: \"$token\" stands where an operand is due"
-    }
-
-    # Postfix complements bind tighter than any operator.
-    while {[lindex $tokens $position] eq "'"} {
-        incr position
-        set node [negate $node]
-    }
-    if {[regexp {^[A-Za-z_0-9(!]} [lindex $tokens $position]]} {
-        error "verilog: $where: operands side by side are not translated"
-    }
-    return $node
+    concat [Operands $kind [lindex $tree 1]] [Operands $kind [lindex $tree 2]]
 }
 
 # SPECIFY DELAYS

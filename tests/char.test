@@ -130,6 +130,27 @@ test char-4.9 {an unknown line fails} -body {
     char::read_output "$good_output\nWarning: vin_a: no DC value, transient time 0 value used\n" delay 3 {0 1}
 } -returnCodes error -match glob -result {char: ngspice line *: Warning: *}
 
+set paused_output {
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+1 : condition met: stop  when v(x) > 0.96 when time > 2.55e-11
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+HB delay 0 7.69319E-11 2.19437E-11 36
+}
+
+test char-4.10 {a retry report right after a stop and before the interruption is routine} -body {
+    char::read_output $paused_output delay 3 {0}
+} -result {0 {7.69319E-11 2.19437E-11 36}}
+
+test char-4.11 {a retry report that aborts the transient fails} -body {
+    char::read_output [string map {{tran simulation interrupted} {tran simulation(s) aborted}} $paused_output] delay 3 {0}
+} -returnCodes error -match glob -result {char: ngspice line 4: doAnalyses: Too many iterations without convergence}
+
+test char-4.12 {a retry report with no stop before it fails} -body {
+    char::read_output [string map {{1 : condition met: stop  when v(x) > 0.96 when time > 2.55e-11} {}} $paused_output] delay 3 {0}
+} -returnCodes error -match glob -result {char: ngspice line 4: doAnalyses: Too many iterations without convergence}
+
 # ENERGY AND LEAKAGE BY HAND
 # 0.48 pJ drawn, 0.468 pJ into the load; 50 pW for 1 ns and 100 pW for 9 ns
 # of leakage are 0.95 aJ.
@@ -216,6 +237,10 @@ test char-7.3 {a pin of the description that is not a port fails} -body {
     char::plan $inverter $typical_corner $netlist
 } -returnCodes error -match glob -result {char: port Z of hb_inv_1 is not in its description}
 
+test char-7.5 {a domino cell is refused, not characterised as static logic} -body {
+    char::plan [dict merge $inverter {precharge !A}] $typical_corner $inverter_netlist
+} -returnCodes error -result {char: hb_inv_1 is a domino cell, and precharge and evaluate sequencing is not built yet}
+
 test char-7.4 {a falling input starts its operating point high} -body {
     set case [dict create edge fall out rise side {}]
     set job [char::fixed_delay_job $inverter $typical_corner [makeFile ".subckt hb_inv_1 A Y VDD VSS\n.ends\n" ports.spice] \
@@ -261,23 +286,23 @@ proc first_point {job} {
     lindex [dict get $job points] 0
 }
 
-test char-8.2 {an output edge under ten steps runs again at its slew over 12.5} -body {
+test char-8.2 {an output edge under ten steps in its fourth run runs again at its slew over 12.5} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
         netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
-        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 1]]]
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 4]]]
     set again [char::DelayDone $job {3 {1e-10 2.5e-11 50}}]
     set point [first_point [lindex $again 0]]
     list [llength $again] [format %.3g [dict get $point step]] [dict get $point pass]
-} -result {1 2e-12 2}
+} -result {1 2e-12 5}
 
-test char-8.3 {an output edge still under ten steps after three runs fails} -body {
+test char-8.3 {an output edge still under ten steps after five runs fails} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
         netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
-        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 3]]]
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 5]]]
     char::DelayDone $job {3 {1e-10 2.5e-11 50}}
-} -returnCodes error -match glob -result {char: hb_inv_1/tt * point 3: output edge of 2.5e-11 s still under 10 steps after 3 runs}
+} -returnCodes error -match glob -result {char: hb_inv_1/tt * point 3: output edge of 2.5e-11 s still under 10 steps after 5 runs}
 
 test char-8.4 {an edge of exactly ten steps is kept} -body {
     inverter_results
@@ -341,4 +366,7 @@ test char-9.1 {one point of the typical Liberty against a second simulation} -bo
         [expr {abs($drawn - 0.3e-12 * 1.2 * 1.2) < 0.02 * 0.3e-12 * 1.2 * 1.2}]
 } -result {1 1 1 1}
 
+foreach folder {pool fixed_rise fixed_fall point settle} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
 cleanupTests

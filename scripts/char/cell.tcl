@@ -140,6 +140,9 @@ proc cell::Declare {command args} {
             if {[llength $args] != 1} {
                 error "precharge takes one expression"
             }
+            if {[dict get $declared precharge] ne ""} {
+                error "precharge is given twice"
+            }
             dict set declared precharge [lindex $args 0]
         }
     }

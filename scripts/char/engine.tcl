@@ -18,7 +18,7 @@ namespace eval char {
     variable edge_steps 10
     variable coarse_ramp_steps 4
     variable coarse_edge_steps 4
-    variable passes 3
+    variable passes 5
     variable refine_margin 1.25           ;# a measured slew shrinks as the step does
 
     # STATE PICK
@@ -327,10 +327,13 @@ proc char::read_output {text kind fields indices} {
     }
     set number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}
     set found [dict create]
+    set lines [lmap line [split $text \n] {string trimright $line \r}]
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr line_number
-        set line [string trimright $line \r]
+        if {[Paused $lines $line_number]} {
+            continue
+        }
         if {[string match "HB *" $line]} {
             set words [regexp -all -inline {\S+} $line]
             if {[lindex $words 1] ne $kind || [llength $words] != $fields + 3} {
@@ -366,6 +369,26 @@ proc char::read_output {text kind fields indices} {
         }
     }
     return $found
+}
+
+# When a stop condition pauses a transient during a step retry, ngspice
+# reports the retry's "Too many iterations" in place of "pause requested"; the
+# results match a run without the stop. Only that exact sequence is routine.
+proc char::Paused {lines line_number} {
+    set index [expr {$line_number - 1}]
+    if {[lindex $lines $index] ne "doAnalyses: Too many iterations without convergence"} {
+        return 0
+    }
+    set before [expr {$index - 1}]
+    while {$before >= 0 && [lindex $lines $before] eq ""} {
+        incr before -1
+    }
+    set after [expr {$index + 1}]
+    while {$after < [llength $lines] && [lindex $lines $after] eq ""} {
+        incr after
+    }
+    expr {$before >= 0 && [regexp {^\d+ ?: condition met: stop } [lindex $lines $before]]
+        && [lindex $lines $after] eq "tran simulation interrupted"}
 }
 
 # WORKER POOL
@@ -405,6 +428,15 @@ proc char::spiceinit {} {
     join [concat $lines {{}}] \n
 }
 
+# ngspice's messages, which go to a file of their own: on one pipe with the
+# results they would break into each other's lines.
+proc char::Errors {folder} {
+    set channel [open [file join $folder job.err]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc char::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -423,7 +455,7 @@ proc char::Launch {} {
         set free [lrange $free 1 end]
         set deck [file join $folder job.sp]
         write_file $deck [dict get $job text]
-        set command [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b job.sp 2>&1} sh $folder]
+        set command [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b job.sp 2>job.err} sh $folder]
         set channel [open |$command r]
         fconfigure $channel -blocking 0
         incr running
@@ -449,7 +481,7 @@ proc char::Collect {channel job folder started output} {
     set failed ""
     if {$status} {
         set failed "ngspice stopped: $message"
-    } elseif {[catch {read_output $output [dict get $job kind] [dict get $job fields] [dict get $job indices]} found]} {
+    } elseif {[catch {read_output "$output\n[Errors $folder]" [dict get $job kind] [dict get $job fields] [dict get $job indices]} found]} {
         set failed $found
     } else {
         lappend statistics [dict create cell [dict get $job description name] \
@@ -570,6 +602,9 @@ proc char::key {job} {
 proc char::plan {description corner netlist} {
     variable results
     set name [dict get $description name]
+    if {[dict get $description precharge] ne ""} {
+        error "char: $name is a domino cell, and precharge and evaluate sequencing is not built yet"
+    }
     set base [dict create description $description corner $corner netlist $netlist \
         ports [ports $netlist $name]]
     set cell_key "$name/[dict get $corner name]"
@@ -1033,11 +1068,11 @@ proc char::run_one {job folder} {
     file mkdir $folder
     write_file [file join $folder .spiceinit] [spiceinit]
     write_file [file join $folder job.sp] [dict get $job text]
-    set command [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b job.sp 2>&1} sh $folder]
+    set command [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b job.sp 2>job.err} sh $folder]
     if {[catch {exec {*}$command} output]} {
         error "char: ngspice stopped: $output"
     }
-    read_output $output [dict get $job kind] [dict get $job fields] [dict get $job indices]
+    read_output "$output\n[Errors $folder]" [dict get $job kind] [dict get $job fields] [dict get $job indices]
 }
 
 # A delay job for one case of an arc at the given points, each a dict of

@@ -1,0 +1,86 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root scripts char step_study.tcl]
+source [file join $root scripts char cost_study.tcl]
+
+# STEP STUDY
+test studies-1.1 {the worst share is found whichever row comes first} -body {
+    set rows {{first 100e-12 100.5e-12} {second 20e-12 20.4e-12}}
+    lmap pick [list [step_study::worst_share $rows] [step_study::worst_share [lreverse $rows]]] {
+        list [format %.3f [lindex $pick 0]] [lindex $pick 1]
+    }
+} -result {{0.800 second} {0.800 second}}
+
+test studies-1.2 {just past the allowance gives a share over one} -body {
+    expr {[lindex [step_study::worst_share {{point 100e-12 101.01e-12}}] 0] > 1}
+} -result 1
+
+test studies-1.3 {just inside the allowance gives a share under one} -body {
+    expr {[lindex [step_study::worst_share {{point 100e-12 100.99e-12}}] 0] < 1}
+} -result 1
+
+test studies-1.4 {nothing to compare fails} -body {
+    step_study::worst_share {}
+} -returnCodes error -result {step_study: nothing to compare}
+
+test studies-1.5 {the largest energy difference is found in either order} -body {
+    set rows {{first 0.0039 0.00395} {second -0.0002 -0.00021}}
+    list [lindex [step_study::worst_energy $rows] 1] [lindex [step_study::worst_energy [lreverse $rows]] 1]
+} -result {first first}
+
+# COST STUDY
+test studies-2.1 {the smallest stand-in at or above the device count sets the cost} -body {
+    set table {26 0.03 2 0.01 12 0.02}
+    list [study::scaled $table 2] [study::scaled $table 3] [study::scaled $table 12] [study::scaled $table 13]
+} -result {0.01 0.02 0.02 0.03}
+
+test studies-2.2 {the same table in another order gives the same costs} -body {
+    set table {2 0.01 12 0.02 26 0.03}
+    list [study::scaled $table 3] [study::scaled $table 13]
+} -result {0.02 0.03}
+
+test studies-2.3 {beyond the largest stand-in the cost grows in proportion} -body {
+    format %.4f [study::scaled {26 0.03 2 0.01} 52]
+} -result 0.0600
+
+test studies-2.4 {no stand-in fails} -body {
+    study::scaled {} 4
+} -returnCodes error -result {study: no stand-in cost}
+
+test studies-2.5 {an inverter needs two fine tables, two energy tables and no coarse pass} -body {
+    study::planned_runs [study::description inv {A} {Y !A}] 1.5
+} -result {coarse 0 fine 98 energy 98 other 2}
+
+test studies-2.6 {an XOR2 runs two cases coarse on each of its four tables} -body {
+    study::planned_runs [study::description xor {A B} {X A^B}] 1.5
+} -result {coarse 392 fine 296 energy 196 other 3}
+
+test studies-2.7 {survivors are capped at the cases there are} -body {
+    dict get [study::planned_runs [study::description xor {A B} {X A^B}] 5] fine
+} -result 392
+
+proc groups {coarse fine} {
+    dict create A>Y/rise [dict create coarse [dict create 0 $coarse] fine [dict create 0 $fine]]
+}
+
+proc rounded {pick} {
+    list [format %.3f [lindex $pick 0]] [lindex $pick 1]
+}
+
+test studies-2.8 {the coarse error is the largest share over the points, in either order} -body {
+    list [rounded [study::coarse_error [groups {0 {101e-12 1 1} 1 {52e-12 1 1}} {0 {100e-12 1 1} 1 {50e-12 1 1}}]]] \
+        [rounded [study::coarse_error [groups {1 {52e-12 1 1} 0 {101e-12 1 1}} {1 {50e-12 1 1} 0 {100e-12 1 1}}]]]
+} -result {{0.040 {A>Y/rise case 0 point 1}} {0.040 {A>Y/rise case 0 point 1}}}
+
+test studies-2.9 {a point that ran only coarse is left out} -body {
+    rounded [study::coarse_error [groups {0 {200e-12 1 1} 1 {52e-12 1 1}} {1 {50e-12 1 1}}]]
+} -result {0.040 {A>Y/rise case 0 point 1}}
+
+test studies-2.10 {a missing extracted netlist fails the measurement} -body {
+    set saved $study::measured
+    set study::measured {hb_none 2 {A} {Y !A}}
+    set status [catch {study::measure [file join [temporaryDirectory] cost] 1} message]
+    set study::measured $saved
+    list $status $message
+} -returnCodes ok -match glob -result {1 {char: no extracted netlist *hb_none.spice}}
+
+cleanupTests

@@ -1,8 +1,87 @@
 # Characterisation
 
-The characteriser is not built yet. It will drive ngspice in batch mode on the netlists that `signoff extract` writes, at the three corners of the locked limits file, and follow the kit's Liberty conventions. The rules below bind it from its first version. Each comes from a case in the project's design review, section "Cases from the second review", and has its row in `signoff/pending` until a test holds it.
+The characteriser in `scripts/char/` is Tcl that drives ngspice in batch mode on the netlists that `signoff extract` writes to `build/extracted/`, the same netlists that signoff simulates again. It reads the corners (process, VDD, temperature and Liberty file) from the locked `signoff/huddle_booth.limits.toml`, so the Liberty files and signoff cannot disagree on a corner. `make` runs it for every cell at every corner and writes `build/lib/`; `make views` copies the Liberty files into `lib/`, and signoff's rebuilt check holds the committed files to the rebuilt ones.
 
-- Energy and charge. Only delay and slew runs end once the output has passed its last threshold. Runs that measure internal energy or pin charge go on until the input ramp, the output and every internal node have settled, because a rising output into 0.3 pF stopped at 80% has drawn only about 0.8 CV² from the supply. The hand check of energy is made at the largest load, where a short run shows, and not at the smallest.
-- Energy through passed inputs. Where an input feeds transmission-gate diffusion, its source is metered too. The energy it delivers, less what its pin capacitance already accounts for, is added to the internal power of the switching pin.
-- Drivers of passed inputs. An arc whose output charges from a passed static input is run with that input driven by an extracted `hb_inv_1` instead of an ideal source.
-- Domino cells. Data pins get setup to CLK rising and hold to CLK falling, besides their delay arcs.
+```
+tclsh scripts/char/characterise.tcl -jobs 8 signoff/huddle_booth.limits.toml build/lib build/char hb_tap hb_fill_1 hb_tie hb_inv_1
+```
+
+| file | contents |
+| --- | --- |
+| `cell.tcl` | cell descriptions, Liberty functions, input states and arcs |
+| `limits.tcl` | the corner reader for the locked limits file |
+| `engine.tcl` | decks, the ngspice output reader, the worker pool, state picks, Liberty data |
+| `liberty.tcl` | the Liberty writer and a reader for Liberty files |
+| `characterise.tcl` | the command |
+| `step_study.tcl`, `cost_study.tcl` | the step and cost studies quoted below and in `doc/ci_budget.md` |
+
+## Cell descriptions
+
+Each cell has a hand-written `cells/CELL/CELL.tcl` beside its layout and schematic:
+
+```
+pin A input
+pin Y output -function "!A"
+```
+
+| command | meaning |
+| --- | --- |
+| `pin NAME input` | an input pin |
+| `pin NAME output -function EXPR` | an output and its Liberty function |
+| `role tap` or `role filler` | a cell with no logic pins |
+| `probe NODE ...` | internal nodes, named as in the extracted netlist, that every energy and charge run must see settled |
+| `precharge EXPR` | the precharge condition of a domino cell |
+
+The pins must be ports of the extracted netlist, and the netlist's port order is used. A description with a duplicate pin, an output without a function, a function naming a pin that is not an input, or any line that does not parse fails the build.
+
+## Conventions
+
+The Liberty files follow the kit's conventions, so that both libraries time alike in OpenSTA.
+
+| item | value |
+| --- | --- |
+| units | ns, pF, pJ for internal energy, pW for leakage, V |
+| delay thresholds | 50% of VDD on input and output |
+| slew thresholds | 20% and 80% of VDD |
+| input slew (index_1) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
+| output load (index_2) | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
+| input waveform | a straight ramp whose 20% to 80% time is the table's slew, from an ideal source |
+| side inputs | ideal DC sources at VSS or VDD |
+| other outputs | unloaded |
+
+## Arcs and side states
+
+The arcs come from the functions. For an output and an input, each state of the other inputs of the cell in which a change of that input changes the output is a sensitising side state, and it gives one case for each input edge. An input outside the output's function still sets internal nodes, so it is part of the side state. The timing sense is positive or negative unate where every side state agrees, and non-unate otherwise.
+
+Each table entry is the slowest sensitising state at that grid point, by delay, and the transition and internal energy of the entry come from the same state. Where an output edge has more than one case, a coarse pass (a quarter ramp and a quarter output edge per step) runs every case at every point first. A case is dropped at a point only where it is both more than 5% and more than 1 ps faster than the slowest case there, and the fine pass runs what is left.
+
+## Runs
+
+| run | what it measures | how long it runs |
+| --- | --- | --- |
+| delay | the 50% to 50% delay and the 20% to 80% output slew at each grid point | until the output has passed its last threshold and the input its 50% point |
+| energy | internal energy at each grid point, for the case that set the delay | until the output and every probe have settled |
+| capacitance | charge over swing of each input, rising and falling, in every side state, at 0.0966 ns into an unloaded output | until every output and probe has settled |
+| leakage | static power of every input state | an operating point |
+
+One ngspice process loads the models once and runs all the grid points of one case in its `.control` block, changing the ramp and the load with `alter`. It runs with one thread (`num_threads=1`, `OMP_NUM_THREADS=1`). The command starts as many workers as it is given (`nproc` from `make`), each with its own run folder under `build/char/`, and a job's deck does not depend on which worker runs it or what ran before it.
+
+Internal energy is the energy drawn from VDD, less the leakage of the state before the input's 50% point and of the state after it (from the leakage run), and less VDD times the charge that entered the load where the output rises. The load's charge is integrated on the same time points as the supply's, not taken as C·VDD², so that the step error of the two integrals cancels. The settled end value of a node is never read from the run's last time point alone, because ngspice closes a run with a very short step whose currents are noise. A node has settled when it moved less than 0.1% of VDD over the last tenth of the run. An energy run that has not settled runs again, eight output slews longer each time, and fails after three runs.
+
+Pin capacitance is the largest over the side states and both edges, which for an input on transmission-gate diffusion is the state with the gate on. Leakage is the power of the supply and of every input source, because an input held high feeds gate leakage into the cell, and the cell's leakage is the mean over its input states.
+
+Every pin is driven from an ideal source and internal power is the cell's own supply energy, as signoff measures both when it simulates again. What a real driver changes on an arc that charges its output through a passed input, and the energy that such an input's source delivers, are measured in the comparison bench and given per cell in `doc/cells.md`.
+
+## Time step
+
+The largest time step starts at a tenth of the input ramp. A point whose output slew then spans fewer than ten steps runs again with the step set to the slew over 12.5, at most five runs in all, and fails after that. The coarse pass uses four steps on both. The fixed margin of 1.25 is needed because the measured slew shrinks as the step does. ngspice's own error control does not shorten the step on these OSDI models (`trtol` from 1 to 7 changed nothing), so the step must come from the waveforms.
+
+The energy runs use a tenth of the output slew, or the delay run's step where that is finer.
+
+## Failures
+
+An ngspice run fails the build when ngspice exits with an error, when a result line is missing, repeated, garbled or not a number, and when any line of its output or of its messages is not one of a short list of routine ones. A failed measurement, a warning, a "timestep too small" and a convergence failure are all failures, and the deck is kept in its worker's folder. Two messages are routine only in context: a completed dynamic gmin stepping, because the leakage run then checks every output against the function; and "Too many iterations without convergence" right after a stop condition fires and right before "tran simulation interrupted", which ngspice prints in place of "pause requested" when the pause lands on a step retry (the results equal those of the same run without the stop).
+
+## Domino cells
+
+The description takes `precharge`, but the engine does not yet sequence CLK and the data pins, and it has no setup runs. Both come with `hb_domino_and2_1`.
