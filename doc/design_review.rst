@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-This is the project's table of the twelve findings in the design review of
-the architecture. Each row gives the failing case, its severity, the fix and
-the test or run in this repository that covers it. Where the covering test
-belongs to a later step, the row says so and names its row in
-``signoff/pending``.
+This is the project's table of the findings in the design review of the
+architecture: the twelve of the first review below, the five cases of the
+second reading after them, and the five findings of the third reading at the
+end. Each row gives the failing case, its severity, the fix and the test or
+run in this repository that covers it. Where the covering test belongs to a
+later step, the row says so and names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +118,14 @@ belongs to a later step, the row says so and names its row in
      - Runs stop after the last output threshold, the largest time step
        scales with the edge, a coarse pass may drop states more than 5%
        fast, and the cost per cell is measured and budgeted.
-     - Later. The characteriser cost per run and per cell in
-       ``doc/ci_budget.md``, with the characteriser in the next step.
-       Pending row ``review1:finding8``.
+     - Now in part. The characteriser stops delay runs at the last
+       threshold and scales the step with the ramp and the output edge. A
+       coarse pass was built and measured, and removed: it was up to 4.9%
+       off the fine pass, too much for a 5% discard, and it cost more than
+       it saved on every kit cell tried. ``scripts/char/cost_study.tcl`` measures the cost
+       per run on the inverter and three kit cells and projects the first
+       release in ``doc/ci_budget.md``. The projection is over the budget,
+       pending row ``review1:finding8``.
    * - 9
      - Picking the side state at the grid centre gives wrong tables
      - high
@@ -130,8 +136,9 @@ belongs to a later step, the row says so and names its row in
        and 0.001 pF on the fall.
      - Each table entry is the slowest sensitising state at that grid
        point.
-     - Later. A characteriser test with two side states whose order flips
-       across the grid. Pending row ``review1:finding9``.
+     - Now by the characteriser tests char-1.1 to char-1.3, where two side
+       states swap places across the grid, given in both orders. The XOR
+       cells that need it are not drawn yet.
    * - 10
      - The CI budget had no two-core figure
      - high
@@ -152,8 +159,10 @@ belongs to a later step, the row says so and names its row in
        eight times as long as a 10 ps run.
      - Delays and slews must agree with a 1 ps run within 1% or 0.5 ps,
        whichever is larger.
-     - Later. The characteriser's step test against a 1 ps run. Pending row
-       ``review1:finding11``.
+     - Now by test char-8.1 (the inverter at 2.5074 ns and 1 fF, both
+       edges, against a 1 ps run) and by ``scripts/char/step_study.tcl``,
+       which compares every table point; ``doc/characterisation.md`` gives
+       its run.
    * - 12
      - The sign-extension bits were not placed
      - low
@@ -215,11 +224,13 @@ high supply and heat. The gate has the most trouble evaluating against its
 keeper with slow NMOS and fast PMOS in the cold. None of the locked corners
 is skewed or fast.
 
-:Rule: The domino hold and logic checks run in a second signoff
-   configuration with a fast, hot, high-supply corner and both skewed
-   corners (the kit models offer ff, fs and sf). The corner list belongs to
-   the locked specification and cannot be changed by the project.
-:Status: Open and listed. The domino cells are not drawn yet.
+:Rule: The domino hold, keeper and evaluate figures are judged in a second
+   signoff configuration, ``signoff/huddle_booth_domino.toml``, at tt,
+   fs_hot, sf_cold and ff_hot with mismatch, from the locked
+   ``signoff/huddle_booth_domino.limits.toml``.
+:Status: The configuration exists and ``make test`` runs it as a stage of
+   its own. Its checks are open until the domino cells and their test slice
+   are drawn.
 :Pending row: ``review2:case2``
 
 Case 3. Select-pin delays leave out the driver of the pass node
@@ -230,12 +241,15 @@ charges the pass node through the gate in series with the driver of that
 input. An ideal source has no resistance, so the characterised delay leaves
 the driver out.
 
-:Rule: Arcs whose output charges from a passed static input are
-   characterised with that input driven by an extracted ``hb_inv_1``. An
-   input whose delay still depends strongly on its driver is buffered
-   inside the cell.
-:Status: Not built yet. ``hb_mux2_1``, ``hb_booth_sel_1``,
-   ``hb_xor_xnor2_1`` and the characteriser are still to come.
+:Rule: First, arcs whose output charges from a passed static input were to
+   be characterised with that input driven by an extracted ``hb_inv_1``.
+   Finding 18 replaced that rule: such arcs are characterised from ideal
+   sources, as signoff simulates them, and the driver effect is measured
+   per arc with an extracted ``hb_inv_1`` and given in ``doc/cells.md``. An
+   input whose driver effect the block cannot absorb is buffered inside the
+   cell.
+:Status: The characteriser drives every pin from an ideal source. No pass
+   cell is drawn yet, so there is no arc to measure.
 :Pending row: ``review2:case3``
 
 Case 4. Liberty power misses energy drawn through pass inputs
@@ -246,10 +260,12 @@ passed input and not from the cell VDD. The passed input does not toggle,
 so neither the internal power of the switching pin nor the pin capacitance
 accounts for that energy. This is the Liberty side of finding 7.
 
-:Rule: The characteriser meters the sources of passed inputs and adds their
-   energy, less what pin capacitance already accounts for, to the internal
-   power of the switching pin.
-:Status: Not built yet. The characteriser is still to come.
+:Rule: First, the energy of passed inputs was to be added to the internal
+   power of the switching pin. Finding 19 replaced that rule: internal
+   power stays the cell's own supply energy, and the passed-input energy is
+   reported in the comparison bench beside driver and cell energy.
+:Status: The characteriser takes internal power from the cell's own supply.
+   The comparison bench and the pass cells are not built yet.
 :Pending row: ``review2:case4``
 
 Case 5. Runs that stop at the last threshold cut energy short
@@ -272,5 +288,61 @@ threshold, internal energy would read -83 fJ.
 :Rule: Only delay and slew runs end at the last threshold. Energy and
    charge runs continue until the input ramp, the output and the internal
    nodes have settled, and the hand check is made at the largest load.
-:Status: Not built yet. The characteriser is still to come.
-:Pending row: ``review2:case5``
+:Status: Now by the characteriser: energy and capacitance runs end eight
+   output slews past the later of the ramp end and the output's 50% point
+   and must then be settled (tests char-8.5 to char-8.7), and test char-9.1
+   compares one point at 0.3 pF with a hand-written 1 ps deck, where the
+   internal energy was 3.94 fJ against 3.88 fJ.
+
+Findings of the third reading
+-----------------------------
+
+A third reading covered the rules above, the domino corners and the first
+block, and replaced the first rules of cases 3 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Title
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Driving passed inputs from an inverter would fail signoff's arcs
+     - high
+     - Characterise with ideal sources and measure the driver effect per
+       arc in the comparison bench.
+     - The characteriser drives every pin from an ideal source; signoff
+       arcs passes on ``hb_inv_1`` at every corner. The driver effect waits
+       for the pass cells, pending row ``review2:case3``.
+   * - 19
+     - Passed-input energy in internal power would break signoff's energy
+       comparison
+     - medium
+     - Internal power stays the cell's own supply energy.
+     - The characteriser's energy runs meter the cell's VDD only; signoff
+       arcs compares the energies at every corner. The comparison bench is
+       later, pending row ``review2:case4``.
+   * - 20
+     - CI would not have run the domino configuration
+     - high
+     - ``make test`` runs both configurations whole, each a timed stage,
+       and fails when either fails.
+     - ``make test``, with the stage "signoff run, domino corners".
+   * - 21
+     - The two-core budget did not add up
+     - high
+     - The two-core column binds; the domino run has a stage of its own;
+       energy runs may use a coarser step, chosen against a fine run.
+     - ``doc/ci_budget.md``; the energy step against 2 ps runs in
+       ``doc/characterisation.md``.
+   * - 22
+     - The domino slice had no ports
+     - medium
+     - The slice labels every pin of every instance, and its CDL has the
+       same ports.
+     - Later. signoff lvs of ``hb_domino_slice``, which is not drawn yet;
+       pending rows ``huddle_booth_domino:lvs`` and
+       ``release1:bench:domino_corners``.

@@ -25,7 +25,7 @@ echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || fail "tclsh has no t
 # TOOLS OF THE MACHINE
 # These come with the machine's EDA set-up; Debian's packages are older and
 # would not match what signoff was tested with, so a missing one stops CI.
-for tool in magic netgen ngspice klayout openroad yosys signoff; do
+for tool in magic netgen ngspice klayout openroad sta yosys iverilog signoff; do
     command -v "$tool" >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
 [ -f "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ] \

@@ -37,32 +37,6 @@ test char-1.3 {a tie goes to the first state listed} -body {
         [dict get [char::slowest [candidates b {30e-12} a {30e-12}]] 0]
 } -result {a b}
 
-# COARSE DISCARD
-test char-2.1 {a state just over 5% faster than the slowest is dropped} -body {
-    char::survivors [candidates slow {100e-12} fast {94.9e-12}]
-} -result {slow 0 fast {}}
-
-test char-2.2 {a state just under 5% faster is kept} -body {
-    char::survivors [candidates slow {100e-12} fast {95.1e-12}]
-} -result {slow 0 fast 0}
-
-test char-2.3 {the other order gives the same survivors} -body {
-    list [char::survivors [candidates fast {94.9e-12} slow {100e-12}]] \
-        [char::survivors [candidates fast {95.1e-12} slow {100e-12}]]
-} -result {{fast {} slow 0} {fast 0 slow 0}}
-
-test char-2.4 {under 1 ps apart a state is kept whatever the share} -body {
-    char::survivors [candidates slow {10e-12} fast {9.1e-12}]
-} -result {slow 0 fast 0}
-
-test char-2.5 {where the slowest delay is not positive every state is kept} -body {
-    char::survivors [candidates slow {-10e-12} fast {-30e-12}]
-} -result {slow 0 fast 0}
-
-test char-2.6 {the states flip across the grid and each is kept where it is slow} -body {
-    char::survivors [candidates 0 {50e-12 100e-12} 1 {100e-12 50e-12}]
-} -result {0 1 1 0}
-
 # STEP ACCURACY RULE
 test char-3.1 {at 100 ps the allowance is 1%} -body {
     list [char::agrees 100e-12 100.99e-12] [char::agrees 100e-12 101.01e-12] \
@@ -272,7 +246,7 @@ test char-8.1 {at 2.5074 ns and 1 fF both edges agree with a 1 ps step run} -bod
     foreach out {rise fall} {
         set entry [dict get $result groups A>Y/$out]
         set case [lindex [dict get $entry candidates] 0]
-        set point [lindex [char::grid_points fine] 42]
+        set point [lindex [char::grid_points] 42]
         dict set point step 1e-12
         set job [char::fixed_delay_job $inverter $typical_corner $inverter_netlist $case A Y [list $point]]
         lassign [dict get [char::run_one $job [file join [temporaryDirectory] fixed_$out]] 42] delay slew
@@ -289,7 +263,7 @@ proc first_point {job} {
 test char-8.2 {an output edge under ten steps in its fourth run runs again at its slew over 12.5} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
-        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 4]]]
     set again [char::DelayDone $job {3 {1e-10 2.5e-11 50}}]
     set point [first_point [lindex $again 0]]
@@ -299,7 +273,7 @@ test char-8.2 {an output edge under ten steps in its fourth run runs again at it
 test char-8.3 {an output edge still under ten steps after five runs fails} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
-        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 5]]]
     char::DelayDone $job {3 {1e-10 2.5e-11 50}}
 } -returnCodes error -match glob -result {char: hb_inv_1/tt * point 3: output edge of 2.5e-11 s still under 10 steps after 5 runs}
@@ -307,7 +281,7 @@ test char-8.3 {an output edge still under ten steps after five runs fails} -body
 test char-8.4 {an edge of exactly ten steps is kept} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
-        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 fine \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 2.5e-12 pass 3]]]
     char::DelayDone $job {3 {1e-10 2.5e-11 50}}
     lrange [dict get $char::results(hb_inv_1/tt) groups A>Y/rise fine 0 3] 0 1

@@ -34,7 +34,7 @@ set tool_paths 0
 # A folder of links stands in for PATH, with one tool left out at a time.
 proc tool_path {left_out} {
     set bin [makeDirectory bin_[incr ::tool_paths]_$left_out]
-    foreach tool {bash env sh tclsh make awk patch id cat magic netgen ngspice klayout openroad yosys signoff} {
+    foreach tool {bash env sh tclsh make awk patch id cat nproc magic netgen ngspice klayout openroad sta yosys iverilog signoff} {
         if {$tool eq $left_out} {
             continue
         }
@@ -59,6 +59,11 @@ test ci_scripts-2.2 {a missing signoff fails and names it} -body {
 test ci_scripts-2.3 {a missing magic fails and names it} -body {
     lassign [run env PATH=[tool_path magic] PDK_ROOT=$::env(PDK_ROOT) bash $tools] code output
     list $code [string match "*magic is not on PATH*" $output]
+} -result {1 1}
+
+test ci_scripts-2.6 {a missing iverilog fails and names it} -body {
+    lassign [run env PATH=[tool_path iverilog] PDK_ROOT=$::env(PDK_ROOT) bash $tools] code output
+    list $code [string match "*iverilog is not on PATH*" $output]
 } -result {1 1}
 
 test ci_scripts-2.4 {a kit folder without ihp-sg13g2 fails} -body {

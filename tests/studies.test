@@ -46,34 +46,13 @@ test studies-2.4 {no stand-in fails} -body {
     study::scaled {} 4
 } -returnCodes error -result {study: no stand-in cost}
 
-test studies-2.5 {an inverter needs two fine tables, two energy tables and no coarse pass} -body {
-    study::planned_runs [study::description inv {A} {Y !A}] 1.5
-} -result {coarse 0 fine 98 energy 98 other 2}
+test studies-2.5 {an inverter needs two delay tables and two energy tables} -body {
+    study::planned_runs [study::description inv {A} {Y !A}]
+} -result {delay 98 energy 98 other 2}
 
-test studies-2.6 {an XOR2 runs two cases coarse on each of its four tables} -body {
-    study::planned_runs [study::description xor {A B} {X A^B}] 1.5
-} -result {coarse 392 fine 296 energy 196 other 3}
-
-test studies-2.7 {survivors are capped at the cases there are} -body {
-    dict get [study::planned_runs [study::description xor {A B} {X A^B}] 5] fine
-} -result 392
-
-proc groups {coarse fine} {
-    dict create A>Y/rise [dict create coarse [dict create 0 $coarse] fine [dict create 0 $fine]]
-}
-
-proc rounded {pick} {
-    list [format %.3f [lindex $pick 0]] [lindex $pick 1]
-}
-
-test studies-2.8 {the coarse error is the largest share over the points, in either order} -body {
-    list [rounded [study::coarse_error [groups {0 {101e-12 1 1} 1 {52e-12 1 1}} {0 {100e-12 1 1} 1 {50e-12 1 1}}]]] \
-        [rounded [study::coarse_error [groups {1 {52e-12 1 1} 0 {101e-12 1 1}} {1 {50e-12 1 1} 0 {100e-12 1 1}}]]]
-} -result {{0.040 {A>Y/rise case 0 point 1}} {0.040 {A>Y/rise case 0 point 1}}}
-
-test studies-2.9 {a point that ran only coarse is left out} -body {
-    rounded [study::coarse_error [groups {0 {200e-12 1 1} 1 {52e-12 1 1}} {1 {50e-12 1 1}}]]
-} -result {0.040 {A>Y/rise case 0 point 1}}
+test studies-2.6 {an XOR2 runs both side states of each of its four tables} -body {
+    study::planned_runs [study::description xor {A B} {X A^B}]
+} -result {delay 392 energy 196 other 3}
 
 test studies-2.10 {a missing extracted netlist fails the measurement} -body {
     set saved $study::measured

@@ -58,12 +58,10 @@ proc study::scaled {table devices} {
     expr {[dict get $table $largest] * double($devices) / $largest}
 }
 
-# Runs of one cell at one corner: coarse and fine delay runs, energy runs, and
-# the leakage and capacitance processes. Survivors is the mean number of
-# cases that a coarse pass leaves at a point.
-proc study::planned_runs {description survivors} {
-    set coarse 0
-    set fine 0
+# Runs of one cell at one corner: delay runs of every case at every point,
+# energy runs of every table, and the leakage and capacitance processes.
+proc study::planned_runs {description} {
+    set delay 0
     set energy 0
     foreach arc [cell::arcs $description] {
         foreach out {rise fall} {
@@ -77,46 +75,11 @@ proc study::planned_runs {description survivors} {
                 continue
             }
             incr energy 49
-            if {$count == 1} {
-                incr fine 49
-            } else {
-                incr coarse [expr {49 * $count}]
-                incr fine [expr {round(49 * min($count, $survivors))}]
-            }
+            incr delay [expr {49 * $count}]
         }
     }
-    dict create coarse $coarse fine $fine energy $energy \
+    dict create delay $delay energy $energy \
         other [expr {1 + [llength [dict get $description inputs]]}]
-}
-
-# Over every case that ran both passes at a point, the largest difference of
-# the coarse delay from the fine one, as a share of the fine delay.
-proc study::coarse_error {groups} {
-    set worst 0.0
-    set where ""
-    dict for {group entry} $groups {
-        dict for {number points} [dict get $entry coarse] {
-            if {![dict exists $entry fine $number]} {
-                continue
-            }
-            dict for {index values} $points {
-                if {![dict exists $entry fine $number $index]} {
-                    continue
-                }
-                set fine [lindex [dict get $entry fine $number $index] 0]
-                set coarse [lindex $values 0]
-                if {$fine <= 0} {
-                    continue
-                }
-                set share [expr {abs($coarse - $fine) / $fine}]
-                if {$share > $worst} {
-                    set worst $share
-                    set where "$group case $number point $index"
-                }
-            }
-        }
-    }
-    list $worst $where
 }
 
 # MEASUREMENT
@@ -138,34 +101,17 @@ proc study::measure {work workers} {
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set needed [dict create]
-    set kept 0
-    set grid 0
-    set error {0.0 {}}
     foreach corner $corners {
         foreach {name devices inputs outputs} $measured {
-            set groups [dict get $char::results($name/[dict get $corner name]) groups]
-            dict for {group entry} $groups {
-                foreach mode {coarse fine} {
-                    dict for {number points} [dict get $entry $mode] {
-                        dict incr needed $name,delay [dict size $points]
-                        if {$mode eq "fine" && [llength [dict get $entry candidates]] > 1} {
-                            incr kept [dict size $points]
-                        }
-                    }
-                }
-                if {[llength [dict get $entry candidates]] > 1} {
-                    incr grid 49
+            dict for {group entry} [dict get $char::results($name/[dict get $corner name]) groups] {
+                dict for {number points} [dict get $entry fine] {
+                    dict incr needed $name,delay [dict size $points]
                 }
                 dict incr needed $name,energy [dict size [dict get $entry energy]]
             }
-            lassign [coarse_error $groups] share where
-            if {$share > [lindex $error 0]} {
-                set error [list $share "$name [dict get $corner name] $where"]
-            }
         }
     }
-    set saved [dict create workers $workers wall $wall statistics $statistics needed $needed \
-        survivors [expr {double($kept) / $grid}] coarse_error $error]
+    set saved [dict create workers $workers wall $wall statistics $statistics needed $needed]
     char::write_file [file join $work measured.tcl] $saved\n
     return $saved
 }
@@ -207,20 +153,17 @@ proc study::report {saved} {
         }
     }
     lappend lines [format "stand-ins in all: %.0f core-seconds" $total]
-    lassign [dict get $saved coarse_error] share where
-    lappend lines [format "cases kept per point after a coarse pass: %.2f; largest coarse error against the fine pass: %.2f%% (%s)" \
-        [dict get $saved survivors] [expr {$share * 100}] $where]
 
     set projected 0.0
-    lappend lines [format "%-17s %7s %6s %6s %6s %6s %10s" cell devices coarse fine energy other core-s]
+    lappend lines [format "%-17s %7s %6s %6s %6s %10s" cell devices delay energy other core-s]
     foreach {name devices inputs outputs} $planned {
-        set runs [planned_runs [description $name $inputs $outputs] [dict get $saved survivors]]
-        set seconds [expr {3 * (([dict get $runs coarse] + [dict get $runs fine]) * [scaled [dict get $per_run delay] $devices] \
+        set runs [planned_runs [description $name $inputs $outputs]]
+        set seconds [expr {3 * ([dict get $runs delay] * [scaled [dict get $per_run delay] $devices] \
             + [dict get $runs energy] * [scaled [dict get $per_run energy] $devices] \
             + [dict get $runs other] * [scaled [dict get $per_process capacitance] $devices])}]
         set projected [expr {$projected + $seconds}]
-        lappend lines [format "%-17s %7d %6d %6d %6d %6d %10.1f" $name $devices \
-            [dict get $runs coarse] [dict get $runs fine] [dict get $runs energy] [dict get $runs other] $seconds]
+        lappend lines [format "%-17s %7d %6d %6d %6d %10.1f" $name $devices \
+            [dict get $runs delay] [dict get $runs energy] [dict get $runs other] $seconds]
     }
     lappend lines [format "first release at three corners: %.0f core-seconds, %.1f minutes on eight cores and %.1f on two" \
         $projected [expr {$projected / 8 / 60}] [expr {$projected / 2 / 60}]]

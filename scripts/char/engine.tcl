@@ -16,13 +16,8 @@ namespace eval char {
     # slew over edge_steps and a margin, at most passes times in all.
     variable ramp_steps 10
     variable edge_steps 10
-    variable coarse_ramp_steps 4
-    variable coarse_edge_steps 4
     variable passes 5
     variable refine_margin 1.25           ;# a measured slew shrinks as the step does
-
-    # STATE PICK
-    variable discard_margin 0.05          ;# a coarse state this much faster than the slowest is dropped
 
     # SETTLING
     # Energy and charge runs end settle_slews output slews after the later of
@@ -530,37 +525,6 @@ proc char::slowest {candidates} {
     return $chosen
 }
 
-# Given coarse candidate -> index -> {delay slew}, returns candidate -> the
-# indices where it must run again finely. A candidate is dropped at a point
-# only where it is more than discard_margin and more than 1 ps faster than
-# the slowest there.
-proc char::survivors {candidates} {
-    variable discard_margin
-    set worst [dict create]
-    dict for {candidate points} $candidates {
-        dict for {index values} $points {
-            set delay [lindex $values 0]
-            if {![dict exists $worst $index] || $delay > [dict get $worst $index]} {
-                dict set worst $index $delay
-            }
-        }
-    }
-    set kept [dict create]
-    dict for {candidate points} $candidates {
-        dict set kept $candidate {}
-        dict for {index values} $points {
-            set delay [lindex $values 0]
-            set slowest [dict get $worst $index]
-            set faster [expr {$slowest - $delay}]
-            if {$slowest > 0 && $faster > $discard_margin * $slowest && $faster > 1e-12} {
-                continue
-            }
-            dict lappend kept $candidate $index
-        }
-    }
-    return $kept
-}
-
 # A delay or slew agrees with a reference within 1% or 0.5 ps, whichever is
 # larger.
 proc char::agrees {reference value} {
@@ -576,18 +540,16 @@ proc char::job {base kind title fields indices done body} {
     return $job
 }
 
-proc char::grid_points {mode} {
+proc char::grid_points {} {
     variable slews
     variable loads
     variable ramp_steps
-    variable coarse_ramp_steps
-    set divisor [expr {$mode eq "coarse" ? $coarse_ramp_steps : $ramp_steps}]
     set points {}
     set index 0
     foreach slew $slews {
         foreach load $loads {
             lappend points [dict create index $index slew $slew load $load \
-                step [expr {[ramp $slew] / $divisor}] pass 1]
+                step [expr {[ramp $slew] / $ramp_steps}] pass 1]
             incr index
         }
     }
@@ -638,13 +600,12 @@ proc char::plan {description corner netlist} {
                 continue
             }
             dict set results($cell_key) groups $group [dict create arc $arc out $out \
-                candidates $candidates pending {} coarse {} fine {} chosen {} energy {}]
-            set mode [expr {[llength $candidates] > 1 ? "coarse" : "fine"}]
+                candidates $candidates pending {} fine {} chosen {} energy {}]
             set number 0
             foreach candidate $candidates {
-                set points [grid_points $mode]
-                dict set results($cell_key) groups $group pending $mode $number [lmap point $points {dict get $point index}]
-                lappend jobs [delay_job $base $group $number $mode $points]
+                set points [grid_points]
+                dict set results($cell_key) groups $group pending $number [lmap point $points {dict get $point index}]
+                lappend jobs [delay_job $base $group $number $points]
                 incr number
             }
         }
@@ -652,17 +613,17 @@ proc char::plan {description corner netlist} {
     return $jobs
 }
 
-proc char::delay_job {base group number mode points} {
+proc char::delay_job {base group number points} {
     variable results
     set cell_key "[dict get $base description name]/[dict get $base corner name]"
     set entry [dict get $results($cell_key) groups $group]
     set candidate [lindex [dict get $entry candidates] $number]
     set arc [dict get $entry arc]
-    set job [dict merge $base [dict create group $group candidate $number mode $mode \
+    set job [dict merge $base [dict create group $group candidate $number \
         input [dict get $arc related] output [dict get $arc pin] \
         edge [dict get $candidate edge] out [dict get $candidate out] \
         side [dict get $candidate side] points $points]]
-    set title "$mode delay [dict get $base description name] [dict get $job input] [dict get $job edge] to [dict get $job output] [dict get $job out] side {[dict get $job side]} at [dict get $base corner name]"
+    set title "delay [dict get $base description name] [dict get $job input] [dict get $job edge] to [dict get $job output] [dict get $job out] side {[dict get $job side]} at [dict get $base corner name]"
     job $job delay $title 3 [lmap point $points {dict get $point index}] \
         [namespace current]::DelayDone delay_body
 }
@@ -756,14 +717,11 @@ proc char::CapacitanceDone {job found} {
 proc char::DelayDone {job found} {
     variable results
     variable edge_steps
-    variable coarse_edge_steps
     variable passes
     variable refine_margin
     set cell_key [key $job]
     set group [dict get $job group]
     set number [dict get $job candidate]
-    set mode [dict get $job mode]
-    set divisor [expr {$mode eq "coarse" ? $coarse_edge_steps : $edge_steps}]
 
     set again {}
     foreach point [dict get $job points] {
@@ -772,53 +730,36 @@ proc char::DelayDone {job found} {
         if {$slew <= 0} {
             error "char: $cell_key [dict get $job title] point $index: slew $slew"
         }
-        if {$slew < $divisor * [dict get $point step]} {
+        if {$slew < $edge_steps * [dict get $point step]} {
             if {[dict get $point pass] >= $passes} {
-                error "char: $cell_key [dict get $job title] point $index: output edge of $slew s still under $divisor steps after $passes runs"
+                error "char: $cell_key [dict get $job title] point $index: output edge of $slew s still under $edge_steps steps after $passes runs"
             }
-            dict set point step [expr {$slew / ($refine_margin * $divisor)}]
+            dict set point step [expr {$slew / ($refine_margin * $edge_steps)}]
             dict incr point pass
             lappend again $point
             continue
         }
-        dict set results($cell_key) groups $group $mode $number $index [list $delay $slew [dict get $point step]]
-        set pending [dict get $results($cell_key) groups $group pending $mode $number]
-        dict set results($cell_key) groups $group pending $mode $number [lsearch -all -inline -exact -not $pending $index]
+        dict set results($cell_key) groups $group fine $number $index [list $delay $slew [dict get $point step]]
+        set pending [dict get $results($cell_key) groups $group pending $number]
+        dict set results($cell_key) groups $group pending $number [lsearch -all -inline -exact -not $pending $index]
     }
     if {[llength $again]} {
-        return [list [delay_job $job $group $number $mode $again]]
+        return [list [delay_job $job $group $number $again]]
     }
-    Advance $job $mode
+    Advance $job
 }
 
-# Once every candidate of a mode has all its points, a coarse pass starts the
-# fine runs of the survivors, and a fine pass picks the slowest state and
-# starts the energy runs.
-proc char::Advance {job mode} {
+# Once every case of an output edge has all its points, the slowest case at
+# each point is picked and its energy runs start.
+proc char::Advance {job} {
     variable results
     set cell_key [key $job]
     set group [dict get $job group]
     set entry [dict get $results($cell_key) groups $group]
-    dict for {number pending} [dict get $entry pending $mode] {
+    dict for {number pending} [dict get $entry pending] {
         if {[llength $pending]} {
             return {}
         }
-    }
-
-    set jobs {}
-    if {$mode eq "coarse"} {
-        set kept [survivors [dict get $entry coarse]]
-        dict for {number indices} $kept {
-            if {[llength $indices] == 0} {
-                continue
-            }
-            set points [lmap point [grid_points fine] {
-                expr {[dict get $point index] in $indices ? $point : [continue]}
-            }]
-            dict set results($cell_key) groups $group pending fine $number $indices
-            lappend jobs [delay_job $job $group $number fine $points]
-        }
-        return $jobs
     }
 
     set chosen [slowest [dict get $entry fine]]
@@ -827,6 +768,7 @@ proc char::Advance {job mode} {
     dict for {index number} $chosen {
         dict lappend by_candidate $number $index
     }
+    set jobs {}
     dict for {number indices} $by_candidate {
         lappend jobs [energy_job $job $group $number $indices 1]
     }
@@ -841,7 +783,7 @@ proc char::energy_job {base group number indices pass} {
     set cell_key [key $base]
     set entry [dict get $results($cell_key) groups $group]
     set points {}
-    foreach point [grid_points fine] {
+    foreach point [grid_points] {
         set index [dict get $point index]
         if {$index ni $indices} {
             continue

@@ -69,7 +69,7 @@ proc step_study::run {work cells} {
                 set arc [dict get $entry arc]
                 dict for {index number} [dict get $entry chosen] {
                     set case [lindex [dict get $entry candidates] $number]
-                    set point [lindex [char::grid_points fine] $index]
+                    set point [lindex [char::grid_points] $index]
                     dict set point step 1e-12
                     set job [char::fixed_delay_job $description $corner $netlist $case \
                         [dict get $arc related] [dict get $arc pin] [list $point]]
