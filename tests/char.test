@@ -62,46 +62,46 @@ Using SPARSE 1.3 as Direct Linear Solver
 doAnalyses: pause requested
 tran simulation interrupted
 hb_delay            =  1.817926e-11 targ=  4.367926e-11 trig=  2.550000e-11
-HB delay 0 1.81793E-11 9.61661E-12 31
+HB delay 0 1.81793E-11 9.61661E-12 31 3.1E-12
 12: condition met: stop  when v(y) < 0.24 when time > 2.5e-11
-HB delay 1 2.5E-11 1.2E-11 40
+HB delay 1 2.5E-11 1.2E-11 40 7.69E-13
 Note: Simulation executed from .control section 
 }
 
 test char-4.1 {routine output with both points reads} -body {
-    char::read_output $good_output delay 3 {0 1}
-} -result {0 {1.81793E-11 9.61661E-12 31} 1 {2.5E-11 1.2E-11 40}}
+    char::read_output $good_output delay 4 {0 1}
+} -result {0 {1.81793E-11 9.61661E-12 31 3.1E-12} 1 {2.5E-11 1.2E-11 40 7.69E-13}}
 
 test char-4.2 {a missing point fails} -body {
-    char::read_output $good_output delay 3 {0 1 2}
+    char::read_output $good_output delay 4 {0 1 2}
 } -returnCodes error -result {char: no result for point 2}
 
 test char-4.3 {an error line fails} -body {
-    char::read_output "$good_output\nError: measure  hb_delay  trig(TRIG) : out of interval\n" delay 3 {0 1}
+    char::read_output "$good_output\nError: measure  hb_delay  trig(TRIG) : out of interval\n" delay 4 {0 1}
 } -returnCodes error -match glob -result {char: ngspice line *: Error: measure*}
 
 test char-4.4 {an aborted transient fails} -body {
-    char::read_output "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-21: trouble with node \"y\"\n$good_output" delay 3 {0 1}
+    char::read_output "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-21: trouble with node \"y\"\n$good_output" delay 4 {0 1}
 } -returnCodes error -match glob -result {char: ngspice line 1: doAnalyses: TRAN:  Timestep too small*}
 
 test char-4.5 {a result with a measurement missing fails} -body {
-    char::read_output [string map {{HB delay 1 2.5E-11 1.2E-11 40} {HB delay 1 2.5E-11  40}} $good_output] delay 3 {0 1}
-} -returnCodes error -match glob -result {char: unreadable result line *: HB delay 1 2.5E-11  40}
+    char::read_output [string map {{HB delay 1 2.5E-11 1.2E-11 40} {HB delay 1 2.5E-11  40}} $good_output] delay 4 {0 1}
+} -returnCodes error -match glob -result {char: unreadable result line *: HB delay 1 2.5E-11  40 7.69E-13}
 
 test char-4.6 {a result that is not a number fails} -body {
-    char::read_output [string map {{HB delay 1 2.5E-11} {HB delay 1 nan}} $good_output] delay 3 {0 1}
+    char::read_output [string map {{HB delay 1 2.5E-11} {HB delay 1 nan}} $good_output] delay 4 {0 1}
 } -returnCodes error -match glob -result {char: unreadable result line *}
 
 test char-4.7 {a result of another kind fails} -body {
-    char::read_output [string map {{HB delay 1} {HB energy 1}} $good_output] delay 3 {0 1}
+    char::read_output [string map {{HB delay 1} {HB energy 1}} $good_output] delay 4 {0 1}
 } -returnCodes error -match glob -result {char: unreadable result line *}
 
 test char-4.8 {a point printed twice fails} -body {
-    char::read_output "$good_output\nHB delay 1 2.5E-11 1.2E-11 40\n" delay 3 {0 1}
+    char::read_output "$good_output\nHB delay 1 2.5E-11 1.2E-11 40 7.69E-13\n" delay 4 {0 1}
 } -returnCodes error -match glob -result {char: unexpected result line *}
 
 test char-4.9 {an unknown line fails} -body {
-    char::read_output "$good_output\nWarning: vin_a: no DC value, transient time 0 value used\n" delay 3 {0 1}
+    char::read_output "$good_output\nWarning: vin_a: no DC value, transient time 0 value used\n" delay 4 {0 1}
 } -returnCodes error -match glob -result {char: ngspice line *: Warning: *}
 
 set paused_output {
@@ -110,19 +110,19 @@ Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 doAnalyses: Too many iterations without convergence
 
 tran simulation interrupted
-HB delay 0 7.69319E-11 2.19437E-11 36
+HB delay 0 7.69319E-11 2.19437E-11 36 7.75E-12
 }
 
 test char-4.10 {a retry report right after a stop and before the interruption is routine} -body {
-    char::read_output $paused_output delay 3 {0}
-} -result {0 {7.69319E-11 2.19437E-11 36}}
+    char::read_output $paused_output delay 4 {0}
+} -result {0 {7.69319E-11 2.19437E-11 36 7.75E-12}}
 
 test char-4.11 {a retry report that aborts the transient fails} -body {
-    char::read_output [string map {{tran simulation interrupted} {tran simulation(s) aborted}} $paused_output] delay 3 {0}
+    char::read_output [string map {{tran simulation interrupted} {tran simulation(s) aborted}} $paused_output] delay 4 {0}
 } -returnCodes error -match glob -result {char: ngspice line 4: doAnalyses: Too many iterations without convergence}
 
 test char-4.12 {a retry report with no stop before it fails} -body {
-    char::read_output [string map {{1 : condition met: stop  when v(x) > 0.96 when time > 2.55e-11} {}} $paused_output] delay 3 {0}
+    char::read_output [string map {{1 : condition met: stop  when v(x) > 0.96 when time > 2.55e-11} {}} $paused_output] delay 4 {0}
 } -returnCodes error -match glob -result {char: ngspice line 4: doAnalyses: Too many iterations without convergence}
 
 # ENERGY AND LEAKAGE BY HAND
@@ -265,7 +265,7 @@ test char-8.2 {an output edge under ten steps in its fourth run runs again at it
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
         netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 4]]]
-    set again [char::DelayDone $job {3 {1e-10 2.5e-11 50}}]
+    set again [char::DelayDone $job {3 {1e-10 2.5e-11 50 3e-12}}]
     set point [first_point [lindex $again 0]]
     list [llength $again] [format %.3g [dict get $point step]] [dict get $point pass]
 } -result {1 2e-12 5}
@@ -275,17 +275,32 @@ test char-8.3 {an output edge still under ten steps after five runs fails} -body
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
         netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 3e-12 pass 5]]]
-    char::DelayDone $job {3 {1e-10 2.5e-11 50}}
+    char::DelayDone $job {3 {1e-10 2.5e-11 50 3e-12}}
 } -returnCodes error -match glob -result {char: hb_inv_1/tt * point 3: output edge of 2.5e-11 s still under 10 steps after 5 runs}
 
-test char-8.4 {an edge of exactly ten steps is kept} -body {
+test char-8.4 {an edge of exactly ten of the steps the run used is kept} -body {
     inverter_results
     set job [char::delay_job [dict create description $inverter corner $typical_corner \
         netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
         [list [dict create index 3 slew 0.0186 load 0.0648 step 2.5e-12 pass 3]]]
-    char::DelayDone $job {3 {1e-10 2.5e-11 50}}
+    char::DelayDone $job {3 {1e-10 2.5e-11 50 2.5e-12}}
     lrange [dict get $char::results(hb_inv_1/tt) groups A>Y/rise fine 0 3] 0 1
 } -result {1e-10 2.5e-11}
+
+test char-8.8 {the step a run printed, not the one it was given, is judged} -body {
+    inverter_results
+    set job [char::delay_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A>Y/rise 0 \
+        [list [dict create index 3 slew 0.0186 load 0.0648 step 2e-12 pass 5]]]
+    char::DelayDone $job {3 {1e-10 2.5e-11 50 2.6e-12}}
+} -returnCodes error -match glob -result {* point 3: output edge of 2.5e-11 s still under 10 steps after 5 runs}
+
+test char-8.9 {a point takes its first step from the slew one row up at the same load} -body {
+    set result [inverter_results]
+    set forecast [expr {[lindex [dict get $result groups A>Y/rise fine 0 40] 1] / 12.5}]
+    set used [lindex [dict get $result groups A>Y/rise fine 0 47] 2]
+    list [expr {$used <= $forecast * 1.0001}] [expr {$used < [char::ramp 2.5074] / 10}]
+} -result {1 1}
 
 proc energy_probe {pass} {
     global inverter typical_corner inverter_netlist

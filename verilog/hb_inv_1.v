@@ -8,7 +8,7 @@ module hb_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.116252, 0.108177);
+    (A => Y) = (0.116246, 0.10817);
   endspecify
 endmodule
 `endcelldefine

@@ -152,11 +152,17 @@ proc char::thresholds {vdd out} {
 # DELAY DECK
 # Each point is a dict of index, slew (ns), load (pF) and step (s). The run
 # stops once the output has passed its last threshold and the input its 50%
-# point, and prints delay, slew and the number of time points.
+# point, and prints delay, slew, the number of time points and the step it
+# used. The points run row by row, and the output slew at the same load one
+# row up forecasts this one's: the step is the smaller of the point's and
+# that slew over the refinement divisor, which spares most reruns.
 proc char::delay_body {job} {
     variable delay_level
     variable start_time
     variable stop_time
+    variable loads
+    variable refine_margin
+    variable edge_steps
     set vdd [dict get $job corner vdd]
     set edge [dict get $job edge]
     set out [dict get $job out]
@@ -166,21 +172,30 @@ proc char::delay_body {job} {
     set middle [expr {$delay_level * $vdd}]
     set compare [expr {$out eq "rise" ? ">" : "<"}]
 
-    set lines [side_lines $job [dict get $job side]]
+    set divisor [expr {$refine_margin * $edge_steps}]
+    set lines [list "let hb_column = vector([llength $loads]) * 0" {*}[side_lines $job [dict get $job side]]]
     foreach point [dict get $job points] {
         set slew [dict get $point slew]
-        set step [Number [dict get $point step]]
+        set column [expr {[dict get $point index] % [llength $loads]}]
         set input_middle [expr {$start_time + 0.5 * [ramp $slew]}]
         lappend lines {*}[pulse_line $job $edge $slew] \
             "alter cload = [Number [expr {[dict get $point load] * 1e-12}]]" \
+            "let hb_step = [Number [dict get $point step]]" \
+            "if hb_column\[$column\] > 0" \
+            "  if hb_column\[$column\] / $divisor < hb_step" \
+            "    let hb_step = hb_column\[$column\] / $divisor" \
+            "  end" \
+            "end" \
             "stop when v($output) $compare [Number $last] when time > [Number $input_middle]" \
-            "tran $step [Number $stop_time] 0 $step" \
+            "tran \$&hb_step [Number $stop_time] 0 \$&hb_step" \
             "meas tran hb_delay trig v($input) val=[Number $middle] $edge=1 targ v($output) val=[Number $middle] $out=1" \
             "meas tran hb_slew trig v($output) val=[Number $first] $out=1 targ v($output) val=[Number $last] $out=1" \
             "let hb_points = length(time)" \
-            "echo \"HB delay [dict get $point index] \$&hb_delay \$&hb_slew \$&hb_points\"" \
+            "echo \"HB delay [dict get $point index] \$&hb_delay \$&hb_slew \$&hb_points \$&hb_step\"" \
+            "set hb_forecast = \"\$&hb_slew\"" \
             "delete all" \
-            "destroy all"
+            "destroy all" \
+            "let hb_column\[$column\] = \$hb_forecast"
     }
     join $lines \n
 }
@@ -624,7 +639,7 @@ proc char::delay_job {base group number points} {
         edge [dict get $candidate edge] out [dict get $candidate out] \
         side [dict get $candidate side] points $points]]
     set title "delay [dict get $base description name] [dict get $job input] [dict get $job edge] to [dict get $job output] [dict get $job out] side {[dict get $job side]} at [dict get $base corner name]"
-    job $job delay $title 3 [lmap point $points {dict get $point index}] \
+    job $job delay $title 4 [lmap point $points {dict get $point index}] \
         [namespace current]::DelayDone delay_body
 }
 
@@ -726,11 +741,12 @@ proc char::DelayDone {job found} {
     set again {}
     foreach point [dict get $job points] {
         set index [dict get $point index]
-        lassign [dict get $found $index] delay slew
+        lassign [dict get $found $index] delay slew points step
+        dict set point step $step
         if {$slew <= 0} {
             error "char: $cell_key [dict get $job title] point $index: slew $slew"
         }
-        if {$slew < $edge_steps * [dict get $point step]} {
+        if {$slew < $edge_steps * $step} {
             if {[dict get $point pass] >= $passes} {
                 error "char: $cell_key [dict get $job title] point $index: output edge of $slew s still under $edge_steps steps after $passes runs"
             }
@@ -1024,6 +1040,6 @@ proc char::fixed_delay_job {description corner netlist case related output point
         ports [ports $netlist [dict get $description name]] \
         input $related output $output edge [dict get $case edge] out [dict get $case out] \
         side [dict get $case side] points $points]
-    job $base delay "fixed-step delay [dict get $description name] $related to $output" 3 \
+    job $base delay "fixed-step delay [dict get $description name] $related to $output" 4 \
         [lmap point $points {dict get $point index}] {} delay_body
 }
