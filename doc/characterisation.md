@@ -53,7 +53,9 @@ The Liberty files follow the kit's conventions, so that both libraries time alik
 
 The arcs come from the functions. For an output and an input, each state of the other inputs of the cell in which a change of that input changes the output is a sensitising side state, and it gives one case for each input edge. An input outside the output's function still sets internal nodes, so it is part of the side state. The timing sense is positive or negative unate where every side state agrees, and non-unate otherwise.
 
-Each table entry is the slowest sensitising state at that grid point, by delay, and the transition and internal energy of the entry come from the same state. Where an output edge has more than one case, a coarse pass (a quarter ramp and a quarter output edge per step) runs every case at every point first. A case is dropped at a point only where it is both more than 5% and more than 1 ps faster than the slowest case there, and the fine pass runs what is left.
+Every case runs at every grid point, and each table entry is the slowest case at that point, by delay. The transition and internal energy of the entry come from the same case.
+
+A coarse pass that drops cases more than 5% faster than the slowest was built and measured on three kit cells, and taken out again. At a quarter ramp and a quarter output edge per step, its delays were up to 4.9% off the fine ones, and the error was not shared between the cases at a point. On sg13g2_xor2_1 at ss, 1.263 ns and 0.18 pF, two cases were 0.5% apart coarse and 5% apart fine. A 5% discard on such figures is not sound. The pass also cost more than it saved: a coarse run costs about 0.55 of a fine one, and it dropped 37% of the case-points on sg13g2_xor2_1, 14% on sg13g2_mux2_1 and about a third on sg13g2_mux4_1. The stand-ins of the cost study (`tclsh scripts/char/cost_study.tcl /tmp/cost 8`, 2026-12-19) took 3,695 core-seconds with it, at commit f6b3561, and 2,740 without, at commit 711888e. The case-point shares come from the same cells run alone at ss.
 
 ## Runs
 
@@ -74,9 +76,18 @@ Every pin is driven from an ideal source and internal power is the cell's own su
 
 ## Time step
 
-The largest time step starts at a tenth of the input ramp. A point whose output slew then spans fewer than ten steps runs again with the step set to the slew over 12.5, at most five runs in all, and fails after that. The coarse pass uses four steps on both. The fixed margin of 1.25 is needed because the measured slew shrinks as the step does. ngspice's own error control does not shorten the step on these OSDI models (`trtol` from 1 to 7 changed nothing), so the step must come from the waveforms.
+The largest time step of a delay run is a tenth of the input ramp, or less where the output edge is short. The points of a case run row by row in one deck, and the output slew one row up at the same load forecasts the slew to come: the first step is the smaller of a tenth of the ramp and that slew over 12.5. A point whose output slew then spans fewer than ten of the steps it used runs again with the step set to the slew over 12.5, at most five runs in all, and fails after that. The margin of 1.25 is needed because the measured slew shrinks as the step does. The forecast cut the inverter's delay runs from 171 to 100 a corner. ngspice's own error control does not shorten the step on these OSDI models (`trtol` from 1 to 7 changed nothing), so the step must come from the waveforms.
 
 The energy runs use a tenth of the output slew, or the delay run's step where that is finer.
+
+`scripts/char/step_study.tcl` runs every table point again at a fixed step and compares. On `hb_inv_1` at all three corners (commit c7d38ce, `tclsh scripts/char/step_study.tcl /tmp/study hb_inv_1`, 2026-12-19):
+
+| figure | points | largest difference |
+| --- | --- | --- |
+| delay and slew, against a 1 ps step | 588 | 0.283 of the allowance of 1% or 0.5 ps (the rise slew at ss -40 C, 0.6408 ns and 0.108 pF) |
+| internal energy, against a 2 ps step | 294 | 0.089 fJ (3.96 against 3.87 fJ, the rise at tt, 0.174 ns and 0.18 pF) |
+
+Test char-8.1 repeats the delay comparison at 2.5074 ns and 1 fF on both edges, the point where a slow ramp meets a fast output edge, and test char-9.1 compares one point at 0.3 pF with a deck written by hand.
 
 ## Failures
 
