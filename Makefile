@@ -9,7 +9,7 @@ STAGE := scripts/stage.sh
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/hb_site.lef
-TEMPLATE := tech/template.tcl scripts/template_reader.tcl scripts/cell_checks.tcl
+TEMPLATE := tech/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl scripts/cell_checks.tcl
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
@@ -43,7 +43,7 @@ build/lef/%.lef: cells/$$*/$$*.mag scripts/lef.tcl scripts/lef_abstract.tcl $(TE
 	    || { tail -n 20 build/lef/$*.log; rm -f $@; exit 1; }
 	@echo "lef   $*"
 
-build/lef/hb_site.lef: scripts/site.tcl tech/template.tcl scripts/template_reader.tcl
+build/lef/hb_site.lef: scripts/site.tcl tech/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl
 	@mkdir -p $(@D)
 	@tclsh scripts/site.tcl tech/template.tcl $@
 	@echo "lef   hb_site"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] tcl_file.tcl]
+
 namespace eval template {
     variable names {
         row_height site_name site_width site_symmetry cell_symmetry grid
@@ -21,27 +23,11 @@ proc template::read {path} {
     variable integers
     variable rules
 
-    if {![file isfile $path] || ![file readable $path]} {
-        error "template: cannot read $path"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [tcl_file::text $path template]
 
     # PARSE IN A SAFE INTERPRETER
-    # Evaluate through eval so that errorInfo carries the line of the file; a
-    # top-level script names no line, and a proc names a line of its body.
     set parser [interp create -safe]
-    set status [catch {$parser eval [list eval $text]} message]
-    if {$status} {
-        set trace [$parser eval {set ::errorInfo}]
-        interp delete $parser
-        set number [lindex [regexp -all -inline {\("eval" body line (\d+)\)} $trace] end]
-        if {$number ne ""} {
-            error "template: $path line $number: $message"
-        }
-        error "template: $path: $message"
-    }
+    tcl_file::evaluate $parser $text $path template
     set found [lsort [$parser eval {info vars}]]
     set values [dict create]
     foreach name $found {

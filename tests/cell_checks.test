@@ -90,7 +90,7 @@ proc magic_gds {cell {mag ""}} {
     global root magicrc
     set work [makeDirectory magic_$cell]
     file mkdir [file join $work scripts] [file join $work tech] [file join $work cells $cell]
-    foreach name {gds.tcl template_reader.tcl cell_checks.tcl} {
+    foreach name {gds.tcl template_reader.tcl tcl_file.tcl cell_checks.tcl} {
         file copy -force [file join $root scripts $name] [file join $work scripts]
     }
     file copy -force [file join $root tech template.tcl] [file join $work tech]

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl_file.tcl]
+
 namespace eval cell {
     variable roles {logic filler tap}
 }
@@ -9,28 +11,13 @@ namespace eval cell {
 proc cell::read {path} {
     variable roles
 
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cell: cannot read $path"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
+    set text [tcl_file::text $path cell]
     set parser [interp create -safe]
     foreach command {pin role probe precharge} {
         $parser alias $command ::cell::Declare $command
     }
     variable declared [dict create role {} pins {} probes {} precharge {}]
-    set status [catch {$parser eval [list eval $text]} message]
-    if {$status} {
-        set trace [$parser eval {set ::errorInfo}]
-        interp delete $parser
-        set number [lindex [regexp -all -inline {\("eval" body line (\d+)\)} $trace] end]
-        if {$number ne ""} {
-            error "cell: $path line $number: $message"
-        }
-        error "cell: $path: $message"
-    }
+    tcl_file::evaluate $parser $text $path cell
     interp delete $parser
 
     set name [file rootname [file tail $path]]

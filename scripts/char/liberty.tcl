@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl_file.tcl]
+
 namespace eval liberty {
     variable roles {logic filler tap}
     variable senses {positive_unate negative_unate non_unate}
@@ -479,12 +481,7 @@ proc liberty::read {path} {
     variable token_pattern
     variable group_keys
 
-    if {![file isfile $path] || ![file readable $path]} {
-        error "liberty: cannot read $path"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [tcl_file::text $path liberty]
 
     # TOKENS
     set tokens {}

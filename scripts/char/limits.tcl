@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl_file.tcl]
+
 namespace eval limits {
     variable corner_keys {name process vdd temp lib}
 }
@@ -88,15 +90,7 @@ proc limits::corners {path} {
 # Returns the tables of the file in order, each as {name kind line values},
 # the top level first under the empty name. Values are tagged {type value}.
 proc limits::parse {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "limits: cannot read $path"
-    }
-    if {[catch {open $path r} channel]} {
-        error "limits: cannot read $path: $channel"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
+    set text [tcl_file::text $path limits]
 
     set tables {}
     set root [dict create]

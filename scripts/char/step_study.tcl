@@ -4,41 +4,37 @@ source [file join $here limits.tcl]
 
 namespace eval step_study {}
 
-# Each row is {where reference value} in seconds; returns the largest error
-# as a share of the 1% or 0.5 ps allowance, and where it was.
-proc step_study::worst_share {rows} {
+# Each row is {where reference value}; returns the largest of the measure
+# over the rows, and where it was.
+proc step_study::worst {rows measure} {
     if {[llength $rows] == 0} {
         error "step_study: nothing to compare"
     }
     set worst -1
     foreach row $rows {
         lassign $row where reference value
-        set allowance [expr {max(0.01 * abs($reference), 0.5e-12)}]
-        set share [expr {abs($value - $reference) / $allowance}]
-        if {$share > $worst} {
-            set worst $share
+        set figure [apply $measure $reference $value]
+        if {$figure > $worst} {
+            set worst $figure
             set found $where
         }
     }
     list $worst $found
 }
 
-# Each row is {where reference value} in pJ; returns the largest difference
-# in fJ and where it was.
+# Delays and slews in seconds: the error as a share of the 1% or 0.5 ps
+# allowance.
+proc step_study::worst_share {rows} {
+    worst $rows {{reference value} {
+        expr {abs($value - $reference) / max(0.01 * abs($reference), 0.5e-12)}
+    }}
+}
+
+# Energies in pJ: the difference in fJ.
 proc step_study::worst_energy {rows} {
-    if {[llength $rows] == 0} {
-        error "step_study: nothing to compare"
-    }
-    set worst -1
-    foreach row $rows {
-        lassign $row where reference value
-        set difference [expr {abs($value - $reference) * 1e3}]
-        if {$difference > $worst} {
-            set worst $difference
-            set found $where
-        }
-    }
-    list $worst $found
+    worst $rows {{reference value} {
+        expr {abs($value - $reference) * 1e3}
+    }}
 }
 
 # Characterises the cells at every corner, then runs every table point of
