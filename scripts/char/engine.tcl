@@ -203,10 +203,10 @@ proc char::delay_body {job} {
 # ENERGY DECK
 # Each point also carries end (s). The run goes to the end and prints the
 # charge from VDD, from the switching input and into the load, and every
-# watched node at 90% and at 100% of the run. The load's share is its charge integrated on the same time
-# points as the supply's, not C*VDD*VDD: the two integrals then carry the same
-# step error, which cancels, and a step of a tenth of the output slew stays
-# within about 1% of a 1 ps run.
+# watched node at 90% and at 100% of the run. The load's share is its charge
+# integrated on the same time points as the supply's, not C*VDD*VDD: the two
+# integrals then carry the same step error, which cancels, and a step of a
+# tenth of the output slew stays within about 1% of a 1 ps run.
 proc char::energy_body {job} {
     set edge [dict get $job edge]
     set input [string tolower [dict get $job input]]
