@@ -71,4 +71,4 @@ The levers, in the order we would take them:
 2. One operating point per case. On sg13g2_mux4_1 a transient that ends after 10 ps, mostly its operating point, costs about 14 ms against 74 to 105 ms for a whole delay run, and every run of one case starts from the same state.
 3. All cases of an output edge in one process, which saves the 0.12 to 0.15 s of model loading for each case, about 130 core-seconds on the compressor.
 
-Together these would bring the projection to about 8,000 core-seconds, still over the two-core budget. The compressor is then the figure to settle: its characterisation cost is measured when it is drawn, and either its arcs are made cheaper or the budget of the characterisation stage is raised in the plan. The row `release1:budget:characterisation` in `signoff/pending` stands until then.
+Together these would bring the projection to about 8,000 core-seconds, still over the two-core budget. The compressor is then the figure to settle: its characterisation cost is measured when it is drawn, and either its arcs are made cheaper or the architecture's budget for the characterisation stage (section CI) is raised. The row `release1:budget:characterisation` in `signoff/pending` stands until then.
