@@ -13,7 +13,7 @@ TEMPLATE := tech/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl s
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
-CHARACTERISER := $(wildcard scripts/char/*.tcl)
+CHARACTERISER := $(foreach name,characterise engine cell limits liberty,scripts/char/$(name).tcl) scripts/tcl_file.tcl
 LIMITS := signoff/huddle_booth.limits.toml
 TYPICAL := build/lib/huddle_booth_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -67,7 +67,7 @@ build/lib/done: $(EXTRACTED) $(DESCRIPTIONS) $(CHARACTERISER) $(LIMITS) $(LEF)
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: build/lib/done scripts/verilog.tcl scripts/char/liberty.tcl
+$(VERILOG) &: build/lib/done scripts/verilog.tcl scripts/char/liberty.tcl scripts/char/cell.tcl scripts/tcl_file.tcl
 	@rm -rf build/verilog
 	@tclsh scripts/verilog.tcl $(TYPICAL) build/verilog
 	@echo "verilog $(CELLS)"

@@ -302,6 +302,30 @@ test char-8.9 {a point takes its first step from the slew one row up at the same
     list [expr {$used <= $forecast * 1.0001}] [expr {$used < [char::ramp 2.5074] / 10}]
 } -result {1 1}
 
+proc capacitance_probe {pass} {
+    global inverter typical_corner inverter_netlist
+    char::capacitance_job [dict create description $inverter corner $typical_corner \
+        netlist $inverter_netlist ports [char::ports $inverter_netlist hb_inv_1]] A $pass
+}
+
+test char-8.10 {a capacitance run whose output still moves 1.3 mV runs again, twice as long} -body {
+    inverter_results
+    set first [capacitance_probe 2]
+    set again [lindex [char::CapacitanceDone $first {0 {-3e-15 1.1987 1.2} 1 {3e-15 0.0 0.0}}] 0]
+    list [dict get $again pass] [format %.4g [expr {([dict get $again end] - [dict get $first end]) * 1e9}]]
+} -result {3 2}
+
+test char-8.11 {a capacitance run that has not settled after three runs fails} -body {
+    inverter_results
+    char::CapacitanceDone [capacitance_probe 3] {0 {-3e-15 1.1987 1.2} 1 {3e-15 0.0 0.0}}
+} -returnCodes error -result {char: hb_inv_1/tt capacitance of A: not settled after 3 runs}
+
+test char-8.12 {a capacitance run whose output moves 1.1 mV is settled} -body {
+    inverter_results
+    char::CapacitanceDone [capacitance_probe 3] {0 {-3e-15 1.1989 1.2} 1 {3e-15 0.0 0.0}}
+    lmap value [dict get $char::results(hb_inv_1/tt) capacitance A rise] {format %.3f [expr {$value * 1e3}]}
+} -result 2.500
+
 proc energy_probe {pass} {
     global inverter typical_corner inverter_netlist
     char::energy_job [dict create description $inverter corner $typical_corner \

@@ -40,10 +40,7 @@ proc char::ports {netlist cell} {
     if {![file isfile $netlist]} {
         error "char: no extracted netlist $netlist"
     }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set text [regsub -all {\n\+} $text " "]
+    set text [regsub -all {\n\+} [tcl_file::text $netlist char] " "]
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
             return [string trim $ports]
@@ -585,7 +582,7 @@ proc char::plan {description corner netlist} {
     set base [dict create description $description corner $corner netlist $netlist \
         ports [ports $netlist $name]]
     set cell_key "$name/[dict get $corner name]"
-    set results($cell_key) [dict create groups {} energy {} capacitance {} leakage {}]
+    set results($cell_key) [dict create groups {} capacitance {} leakage {}]
     set where "$name at [dict get $corner name]"
 
     set jobs {}
@@ -649,7 +646,7 @@ proc char::capacitance_job {base input pass} {
     set description [dict get $base description]
     set others [lsearch -all -inline -exact -not [dict get $description inputs] $input]
     set sides [cell::states $others]
-    set end [expr {$start_time + [ramp $capacitance_slew] + $pass * 1e-9}]
+    set end [expr {$start_time + [ramp $capacitance_slew] + (1 << ($pass - 1)) * 1e-9}]
     set watched [expr {[llength [dict get $description outputs]] + [llength [dict get $description probes]]}]
     set job [dict merge $base [dict create input $input sides $sides end $end pass $pass]]
     set indices {}
@@ -710,7 +707,7 @@ proc char::CapacitanceDone {job found} {
                 if {[dict get $job pass] >= $settle_passes} {
                     error "char: [key $job] capacitance of $input: not settled after [dict get $job pass] runs"
                 }
-                return [list [capacitance_job $job $input [expr {[dict get $job pass] * 2}]]]
+                return [list [capacitance_job $job $input [expr {[dict get $job pass] + 1}]]]
             }
         }
         set charge [lindex $values 0]
@@ -896,9 +893,7 @@ proc char::area {lef} {
     if {![file isfile $lef]} {
         error "char: no LEF $lef"
     }
-    set channel [open $lef]
-    set text [read $channel]
-    close $channel
+    set text [tcl_file::text $lef char]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "char: $lef has no SIZE"
     }
