@@ -1,0 +1,56 @@
+CELLS := hb8_tap hb8_inv_1 hb8_xor_xnor2_1
+STUDY := study/eight_tracks
+BUILD := build/eight_tracks
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+STAGE := $(BUILD)/stage
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/hb8_site.lef
+TEMPLATE := $(STUDY)/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl scripts/cell_checks.tcl
+
+.PHONY: all signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(GDS) $(LEF)
+
+# STAGE
+# The library's Magic scripts read tech/template.tcl and cells/CELL/CELL.mag
+# from the folder they run in, so they run in a stage that links the study's
+# template and cells under those names.
+$(STAGE)/ready: $(STUDY)/Makefile
+	@rm -rf $(STAGE)
+	@mkdir -p $(STAGE)/tech
+	@ln -s $(abspath scripts) $(STAGE)/scripts
+	@ln -s $(abspath $(STUDY)/template.tcl) $(STAGE)/tech/template.tcl
+	@ln -s $(abspath $(STUDY)/cells) $(STAGE)/cells
+	@touch $@
+
+# MAGIC VIEWS
+$(BUILD)/gds/%.gds: $(STUDY)/cells/$$*/$$*.mag scripts/gds.tcl $(TEMPLATE) $(STAGE)/ready
+	@mkdir -p $(@D)
+	@cd $(STAGE) && CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/gds.tcl > $(abspath $(@D))/$*.log 2>&1 \
+	    || { tail -n 20 $(@D)/$*.log; rm -f $@; exit 1; }
+	@echo "gds   $*"
+
+$(BUILD)/lef/%.lef: $(STUDY)/cells/$$*/$$*.mag scripts/lef.tcl scripts/lef_abstract.tcl $(TEMPLATE) $(STAGE)/ready
+	@mkdir -p $(@D)
+	@cd $(STAGE) && CELL=$* OUT=$(abspath $@) $(MAGIC) scripts/lef.tcl > $(abspath $(@D))/$*.log 2>&1 \
+	    || { tail -n 20 $(@D)/$*.log; rm -f $@; exit 1; }
+	@echo "lef   $*"
+
+$(BUILD)/lef/hb8_site.lef: scripts/site.tcl $(TEMPLATE)
+	@mkdir -p $(@D)
+	@tclsh scripts/site.tcl $(STUDY)/template.tcl $@
+	@echo "lef   hb8_site"
+
+# SIGN-OFF
+signoff: all
+	signoff run $(STUDY)/eight_tracks.toml --only drc,abutment,lvs
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,4 @@
+.SUBCKT hb8_inv_1 A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT hb8_tap VDD VSS
+.ENDS
