@@ -3,19 +3,19 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 1797720000
 << nwell >>
-rect 0 294 960 680
+rect 0 294 864 680
 << nmos >>
 rect 89 54 115 138
 rect 191 54 217 190
-rect 497 54 523 190
-rect 599 54 625 190
-rect 837 54 863 138
+rect 429 54 455 190
+rect 531 54 557 190
+rect 735 54 761 138
 << pmos >>
 rect 89 406 115 542
 rect 191 398 217 618
-rect 497 398 523 558
-rect 599 398 625 558
-rect 837 406 863 542
+rect 429 398 455 558
+rect 531 398 557 558
+rect 735 398 761 534
 << ndiff >>
 rect 21 124 89 138
 rect 21 74 35 124
@@ -30,26 +30,26 @@ rect 217 176 285 190
 rect 217 74 239 176
 rect 271 74 285 176
 rect 217 54 285 74
-rect 429 176 497 190
-rect 429 144 443 176
-rect 475 144 497 176
-rect 429 54 497 144
-rect 523 174 599 190
-rect 523 74 545 174
-rect 577 74 599 174
-rect 523 54 599 74
-rect 625 176 693 190
-rect 625 144 647 176
-rect 679 144 693 176
-rect 625 54 693 144
-rect 769 124 837 138
-rect 769 68 783 124
-rect 815 68 837 124
-rect 769 54 837 68
-rect 863 124 931 138
-rect 863 74 885 124
-rect 917 74 931 124
-rect 863 54 931 74
+rect 361 176 429 190
+rect 361 144 375 176
+rect 407 144 429 176
+rect 361 54 429 144
+rect 455 174 531 190
+rect 455 74 477 174
+rect 509 74 531 174
+rect 455 54 531 74
+rect 557 176 625 190
+rect 557 144 579 176
+rect 611 144 625 176
+rect 557 54 625 144
+rect 667 124 735 138
+rect 667 74 681 124
+rect 713 74 735 124
+rect 667 54 735 74
+rect 761 124 829 138
+rect 761 68 783 124
+rect 815 68 829 124
+rect 761 54 829 68
 << pdiff >>
 rect 21 528 89 542
 rect 21 420 35 528
@@ -65,51 +65,52 @@ rect 217 580 285 618
 rect 217 412 239 580
 rect 271 412 285 580
 rect 217 398 285 412
-rect 429 512 497 558
-rect 429 412 443 512
-rect 475 412 497 512
-rect 429 398 497 412
-rect 523 544 599 558
-rect 523 444 545 544
-rect 577 444 599 544
-rect 523 398 599 444
-rect 625 512 693 558
-rect 625 412 647 512
-rect 679 412 693 512
-rect 625 398 693 412
-rect 769 528 837 542
-rect 769 420 783 528
-rect 815 420 837 528
-rect 769 406 837 420
-rect 863 528 931 542
-rect 863 420 885 528
-rect 917 420 931 528
-rect 863 406 931 420
+rect 361 512 429 558
+rect 361 412 375 512
+rect 407 412 429 512
+rect 361 398 429 412
+rect 455 544 531 558
+rect 455 444 477 544
+rect 509 444 531 544
+rect 455 398 531 444
+rect 557 512 625 558
+rect 557 412 579 512
+rect 611 412 625 512
+rect 557 398 625 412
+rect 667 444 735 534
+rect 667 412 681 444
+rect 713 412 735 444
+rect 667 398 735 412
+rect 761 520 829 534
+rect 761 412 783 520
+rect 815 412 829 520
+rect 761 398 829 412
 << ndiffc >>
 rect 35 74 67 124
 rect 137 68 169 124
 rect 239 74 271 176
-rect 443 144 475 176
-rect 545 74 577 174
-rect 647 144 679 176
+rect 375 144 407 176
+rect 477 74 509 174
+rect 579 144 611 176
+rect 681 74 713 124
 rect 783 68 815 124
-rect 885 74 917 124
 << pdiffc >>
 rect 35 420 67 528
 rect 137 490 169 522
 rect 239 412 271 580
-rect 443 412 475 512
-rect 545 444 577 544
-rect 647 412 679 512
-rect 783 420 815 528
-rect 885 420 917 528
+rect 375 412 407 512
+rect 477 444 509 544
+rect 579 412 611 512
+rect 681 412 713 444
+rect 783 412 815 520
 << poly >>
 rect 89 542 115 578
 rect 89 282 115 406
-rect 89 268 217 282
+rect 89 268 353 282
 rect 89 236 137 268
-rect 169 236 217 268
-rect 89 222 217 236
+rect 169 236 307 268
+rect 339 236 353 268
+rect 89 222 353 236
 rect 89 138 115 222
 rect 191 190 217 222
 rect 89 18 115 54
@@ -120,82 +121,81 @@ rect 191 364 285 378
 rect 191 332 239 364
 rect 271 332 285 364
 rect 191 318 285 332
-rect 285 335 361 361
-rect 361 364 421 378
-rect 361 332 375 364
-rect 407 332 421 364
-rect 361 318 421 332
-rect 497 558 523 594
-rect 497 378 523 398
-rect 497 364 557 378
-rect 497 332 511 364
-rect 543 332 557 364
-rect 497 318 557 332
-rect 497 190 523 318
-rect 497 18 523 54
-rect 599 558 625 594
-rect 599 282 625 398
-rect 565 268 625 282
-rect 565 236 579 268
-rect 611 236 625 268
-rect 565 222 625 236
-rect 599 190 625 222
-rect 599 18 625 54
-rect 701 364 761 378
-rect 701 332 715 364
-rect 747 332 761 364
-rect 701 318 761 332
-rect 761 335 837 361
-rect 837 542 863 578
-rect 837 138 863 406
-rect 837 18 863 54
+rect 429 558 455 594
+rect 429 378 455 398
+rect 429 364 489 378
+rect 429 332 443 364
+rect 475 332 489 364
+rect 429 318 489 332
+rect 429 190 455 318
+rect 429 18 455 54
+rect 531 558 557 594
+rect 531 282 557 398
+rect 497 268 557 282
+rect 497 236 511 268
+rect 543 236 557 268
+rect 497 222 557 236
+rect 531 190 557 222
+rect 531 18 557 54
+rect 701 596 761 610
+rect 701 564 715 596
+rect 747 564 761 596
+rect 701 550 761 564
+rect 735 534 761 550
+rect 735 138 761 398
+rect 735 18 761 54
 << polycont >>
 rect 137 236 169 268
+rect 307 236 339 268
 rect 239 332 271 364
-rect 375 332 407 364
-rect 511 332 543 364
-rect 579 236 611 268
-rect 715 332 747 364
+rect 443 332 475 364
+rect 511 236 543 268
+rect 715 564 747 596
 << metal1 >>
-rect 0 644 960 700
+rect 0 644 864 700
 rect 137 480 169 644
-rect 783 410 815 644
+rect 783 402 815 644
 rect 35 64 67 538
 rect 137 226 169 412
-rect 137 412 339 444
+rect 137 412 271 444
+rect 239 402 271 412
 rect 239 444 271 590
-rect 307 98 339 412
-rect 307 66 577 98
-rect 545 64 577 184
-rect 239 64 271 374
-rect 375 322 407 572
-rect 375 572 747 604
-rect 545 434 577 572
-rect 443 134 475 522
-rect 647 134 679 522
-rect 475 236 579 268
-rect 579 226 611 278
-rect 511 322 543 374
-rect 543 332 647 364
-rect 715 322 747 572
-rect 885 64 917 538
+rect 239 64 271 332
+rect 229 332 339 364
+rect 307 364 339 564
+rect 307 564 747 596
+rect 715 554 747 564
+rect 715 596 747 606
+rect 307 66 339 278
+rect 339 66 509 98
+rect 477 64 509 66
+rect 477 98 509 184
+rect 477 434 509 564
+rect 375 134 407 522
+rect 579 134 611 522
+rect 443 322 475 374
+rect 475 332 579 364
+rect 511 226 543 278
+rect 407 236 511 268
+rect 681 64 713 454
+rect 713 231 749 273
 rect 137 28 169 134
 rect 783 28 815 134
-rect 0 -28 960 28
+rect 0 -28 864 28
 << labels >>
-flabel metal1 647 134 679 522 0 FreeSans 160 0 0 0 A
+flabel metal1 579 134 611 522 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 443 134 475 522 0 FreeSans 160 0 0 0 B
+flabel metal1 375 134 407 522 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
 flabel metal1 35 64 67 538 0 FreeSans 160 0 0 0 Z
 port 3 nsew signal output
-flabel metal1 885 64 917 538 0 FreeSans 160 0 0 0 ZN
+flabel metal1 681 64 713 454 0 FreeSans 160 0 0 0 ZN
 port 4 nsew signal output
-flabel metal1 0 644 960 700 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 644 864 700 0 FreeSans 160 0 0 0 VDD
 port 5 nsew power bidirectional
-flabel metal1 0 -28 960 28 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -28 864 28 0 FreeSans 160 0 0 0 VSS
 port 6 nsew ground bidirectional
 << properties >>
-string MASKHINTS_PSD 0 294 960 680
-string FIXED_BBOX 0 0 960 672
+string MASKHINTS_PSD 0 294 864 680
+string FIXED_BBOX 0 0 864 672
 << end >>
