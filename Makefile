@@ -1,4 +1,4 @@
-CELLS := hb_tap hb_fill_1 hb_tie hb_inv_1
+CELLS := hb_tap hb_fill_1 hb_tie hb_inv_1 hb_xor_xnor2_1
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
