@@ -315,10 +315,16 @@ test char-8.10 {a capacitance run whose output still moves 1.3 mV runs again, tw
     list [dict get $again pass] [format %.4g [expr {([dict get $again end] - [dict get $first end]) * 1e9}]]
 } -result {3 2}
 
-test char-8.11 {a capacitance run that has not settled after three runs fails} -body {
+test char-8.11 {a capacitance run that has not settled after five runs fails} -body {
     inverter_results
-    char::CapacitanceDone [capacitance_probe 3] {0 {-3e-15 1.1987 1.2} 1 {3e-15 0.0 0.0}}
-} -returnCodes error -result {char: hb_inv_1/tt capacitance of A: not settled after 3 runs}
+    char::CapacitanceDone [capacitance_probe 5] {0 {-3e-15 1.1987 1.2} 1 {3e-15 0.0 0.0}}
+} -returnCodes error -result {char: hb_inv_1/tt capacitance of A: not settled after 5 runs}
+
+test char-8.13 {the fourth capacitance run that has not settled runs a fifth, 16 ns after the ramp} -body {
+    inverter_results
+    set again [lindex [char::CapacitanceDone [capacitance_probe 4] {0 {-3e-15 1.1987 1.2} 1 {3e-15 0.0 0.0}}] 0]
+    list [dict get $again pass] [format %.4g [expr {([dict get $again end] - 10e-12 - [char::ramp 0.0966]) * 1e9}]]
+} -result {5 16}
 
 test char-8.12 {a capacitance run whose output moves 1.1 mV is settled} -body {
     inverter_results

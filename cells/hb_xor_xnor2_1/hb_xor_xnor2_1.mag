@@ -1,226 +1,228 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797717335
+timestamp 1797717515
 << nwell >>
 rect 0 252 1056 596
 << nmos >>
-rect 89 54 115 138
-rect 191 54 217 190
-rect 547 54 573 190
-rect 649 54 675 190
-rect 908 54 934 138
+rect 104 54 130 138
+rect 206 54 232 190
+rect 562 54 588 190
+rect 664 54 690 190
+rect 923 54 949 138
 << pmos >>
-rect 89 398 115 534
-rect 191 314 217 534
-rect 547 374 573 534
-rect 649 374 675 534
-rect 908 398 934 534
+rect 104 398 130 534
+rect 206 314 232 534
+rect 562 374 588 534
+rect 664 374 690 534
+rect 923 398 949 534
 << ndiff >>
-rect 145 138 191 190
-rect 21 100 89 138
-rect 21 68 35 100
-rect 67 68 89 100
-rect 21 54 89 68
-rect 115 100 191 138
-rect 115 68 137 100
-rect 169 68 191 100
-rect 115 54 191 68
-rect 217 176 302 190
-rect 217 144 256 176
-rect 288 144 302 176
-rect 217 54 302 144
-rect 462 176 547 190
-rect 462 144 476 176
-rect 508 144 547 176
-rect 462 54 547 144
-rect 573 100 649 190
-rect 573 68 595 100
-rect 627 68 649 100
-rect 573 54 649 68
-rect 675 176 760 190
-rect 675 144 714 176
-rect 746 144 760 176
-rect 675 54 760 144
-rect 840 100 908 138
-rect 840 68 854 100
-rect 886 68 908 100
-rect 840 54 908 68
-rect 934 100 1002 138
-rect 934 68 956 100
-rect 988 68 1002 100
-rect 934 54 1002 68
+rect 160 138 206 190
+rect 36 100 104 138
+rect 36 68 50 100
+rect 82 68 104 100
+rect 36 54 104 68
+rect 130 100 206 138
+rect 130 68 152 100
+rect 184 68 206 100
+rect 130 54 206 68
+rect 232 176 317 190
+rect 232 144 271 176
+rect 303 144 317 176
+rect 232 54 317 144
+rect 477 176 562 190
+rect 477 144 491 176
+rect 523 144 562 176
+rect 477 54 562 144
+rect 588 100 664 190
+rect 588 68 610 100
+rect 642 68 664 100
+rect 588 54 664 68
+rect 690 176 775 190
+rect 690 144 729 176
+rect 761 144 775 176
+rect 690 54 775 144
+rect 855 100 923 138
+rect 855 68 869 100
+rect 901 68 923 100
+rect 855 54 923 68
+rect 949 100 1017 138
+rect 949 68 971 100
+rect 1003 68 1017 100
+rect 949 54 1017 68
 << pdiff >>
-rect 21 444 89 534
-rect 21 412 35 444
-rect 67 412 89 444
-rect 21 398 89 412
-rect 115 520 191 534
-rect 115 488 137 520
-rect 169 488 191 520
-rect 115 398 191 488
-rect 145 314 191 398
-rect 217 436 302 534
-rect 217 404 256 436
-rect 288 404 302 436
-rect 217 314 302 404
-rect 462 420 547 534
-rect 462 388 476 420
-rect 508 388 547 420
-rect 462 374 547 388
-rect 573 520 649 534
-rect 573 488 595 520
-rect 627 488 649 520
-rect 573 374 649 488
-rect 675 420 760 534
-rect 675 388 714 420
-rect 746 388 760 420
-rect 840 520 908 534
-rect 840 488 854 520
-rect 886 488 908 520
-rect 840 398 908 488
-rect 934 444 1002 534
-rect 934 412 956 444
-rect 988 412 1002 444
-rect 934 398 1002 412
-rect 675 374 760 388
+rect 36 444 104 534
+rect 36 412 50 444
+rect 82 412 104 444
+rect 36 398 104 412
+rect 130 520 206 534
+rect 130 488 152 520
+rect 184 488 206 520
+rect 130 398 206 488
+rect 160 314 206 398
+rect 232 436 317 534
+rect 232 404 271 436
+rect 303 404 317 436
+rect 232 314 317 404
+rect 477 420 562 534
+rect 477 388 491 420
+rect 523 388 562 420
+rect 477 374 562 388
+rect 588 520 664 534
+rect 588 488 610 520
+rect 642 488 664 520
+rect 588 374 664 488
+rect 690 420 775 534
+rect 690 388 729 420
+rect 761 388 775 420
+rect 855 520 923 534
+rect 855 488 869 520
+rect 901 488 923 520
+rect 855 398 923 488
+rect 949 444 1017 534
+rect 949 412 971 444
+rect 1003 412 1017 444
+rect 949 398 1017 412
+rect 690 374 775 388
 << ndiffc >>
-rect 35 68 67 100
-rect 137 68 169 100
-rect 256 144 288 176
-rect 476 144 508 176
-rect 595 68 627 100
-rect 714 144 746 176
-rect 854 68 886 100
-rect 956 68 988 100
+rect 50 68 82 100
+rect 152 68 184 100
+rect 271 144 303 176
+rect 491 144 523 176
+rect 610 68 642 100
+rect 729 144 761 176
+rect 869 68 901 100
+rect 971 68 1003 100
 << pdiffc >>
-rect 35 412 67 444
-rect 137 488 169 520
-rect 256 404 288 436
-rect 476 388 508 420
-rect 595 488 627 520
-rect 714 388 746 420
-rect 854 488 886 520
-rect 956 412 988 444
+rect 50 412 82 444
+rect 152 488 184 520
+rect 271 404 303 436
+rect 491 388 523 420
+rect 610 488 642 520
+rect 729 388 761 420
+rect 869 488 901 520
+rect 971 412 1003 444
 << poly >>
-rect 89 534 115 570
-rect 191 534 217 570
-rect 547 534 573 570
-rect 649 534 675 570
-rect 908 534 934 570
-rect 89 264 115 398
-rect 191 300 217 314
-rect 547 300 573 374
-rect 191 286 454 300
-rect 191 274 272 286
-rect 89 250 150 264
-rect 89 218 104 250
-rect 136 230 150 250
-rect 258 254 272 274
-rect 304 274 408 286
-rect 304 254 318 274
-rect 258 240 318 254
-rect 394 254 408 274
-rect 440 254 454 286
-rect 394 240 454 254
-rect 530 286 590 300
-rect 530 254 544 286
-rect 576 254 590 286
-rect 649 264 675 374
-rect 908 300 934 398
-rect 772 286 934 300
-rect 530 240 590 254
-rect 632 250 692 264
-rect 136 218 217 230
-rect 89 204 217 218
-rect 89 138 115 204
-rect 191 190 217 204
-rect 547 190 573 240
-rect 632 218 646 250
-rect 678 218 692 250
-rect 772 254 786 286
-rect 818 274 934 286
-rect 818 254 832 274
-rect 772 240 832 254
-rect 632 204 692 218
-rect 649 190 675 204
-rect 908 138 934 274
-rect 89 18 115 54
-rect 191 18 217 54
-rect 547 18 573 54
-rect 649 18 675 54
-rect 908 18 934 54
+rect 104 534 130 570
+rect 206 534 232 570
+rect 562 534 588 570
+rect 664 534 690 570
+rect 923 534 949 570
+rect 104 264 130 398
+rect 206 300 232 314
+rect 562 300 588 374
+rect 206 286 469 300
+rect 206 274 287 286
+rect 104 250 165 264
+rect 104 218 119 250
+rect 151 230 165 250
+rect 273 254 287 274
+rect 319 274 423 286
+rect 319 254 333 274
+rect 273 240 333 254
+rect 409 254 423 274
+rect 455 254 469 286
+rect 409 240 469 254
+rect 545 286 605 300
+rect 545 254 559 286
+rect 591 254 605 286
+rect 664 264 690 374
+rect 923 300 949 398
+rect 787 286 949 300
+rect 545 240 605 254
+rect 647 250 707 264
+rect 151 218 232 230
+rect 104 204 232 218
+rect 104 138 130 204
+rect 206 190 232 204
+rect 562 190 588 240
+rect 647 218 661 250
+rect 693 218 707 250
+rect 787 254 801 286
+rect 833 274 949 286
+rect 833 254 847 274
+rect 787 240 847 254
+rect 647 204 707 218
+rect 664 190 690 204
+rect 923 138 949 274
+rect 104 18 130 54
+rect 206 18 232 54
+rect 562 18 588 54
+rect 664 18 690 54
+rect 923 18 949 54
 << polycont >>
-rect 104 218 136 250
-rect 272 254 304 286
-rect 408 254 440 286
-rect 544 254 576 286
-rect 646 218 678 250
-rect 786 254 818 286
+rect 119 218 151 250
+rect 287 254 319 286
+rect 423 254 455 286
+rect 559 254 591 286
+rect 661 218 693 250
+rect 801 254 833 286
 << metal1 >>
 rect 0 560 1056 616
-rect 137 520 169 560
-rect 854 520 886 560
-rect 137 478 169 488
-rect 408 488 595 520
-rect 627 488 818 520
-rect 35 444 67 454
-rect 35 100 67 412
-rect 137 404 256 436
-rect 288 404 372 436
-rect 137 260 169 404
-rect 104 250 169 260
-rect 136 218 169 250
-rect 104 208 169 218
-rect 256 286 304 296
-rect 256 254 272 286
-rect 256 244 304 254
-rect 256 176 288 244
-rect 256 134 288 144
-rect 137 100 169 110
-rect 25 68 35 100
-rect 67 68 77 100
-rect 340 100 372 404
-rect 408 286 440 488
-rect 408 244 440 254
-rect 476 420 508 430
-rect 476 184 508 388
-rect 714 420 746 430
-rect 714 352 746 388
-rect 544 320 746 352
-rect 544 286 576 320
-rect 544 244 576 254
-rect 646 250 678 260
-rect 646 184 678 218
-rect 476 176 678 184
-rect 466 144 476 176
-rect 508 152 678 176
-rect 714 176 746 320
-rect 786 286 818 488
-rect 854 478 886 488
-rect 786 244 818 254
-rect 956 444 988 454
-rect 956 357 988 412
-rect 956 315 1037 357
-rect 508 144 518 152
-rect 714 134 746 144
-rect 854 100 886 110
-rect 956 100 988 315
-rect 340 68 595 100
-rect 627 68 637 100
-rect 946 68 956 100
-rect 988 68 998 100
-rect 137 28 169 68
-rect 854 28 886 68
+rect 152 520 184 560
+rect 869 520 901 560
+rect 152 478 184 488
+rect 423 488 610 520
+rect 642 488 833 520
+rect 50 444 82 454
+rect 50 357 82 412
+rect 19 315 82 357
+rect 50 100 82 315
+rect 152 404 271 436
+rect 303 404 387 436
+rect 152 260 184 404
+rect 119 250 184 260
+rect 151 218 184 250
+rect 119 208 184 218
+rect 271 286 319 296
+rect 271 254 287 286
+rect 271 244 319 254
+rect 271 176 303 244
+rect 271 134 303 144
+rect 152 100 184 110
+rect 40 68 50 100
+rect 82 68 92 100
+rect 355 100 387 404
+rect 423 286 455 488
+rect 423 244 455 254
+rect 491 420 523 430
+rect 491 184 523 388
+rect 729 420 761 430
+rect 729 352 761 388
+rect 559 320 761 352
+rect 559 286 591 320
+rect 559 244 591 254
+rect 661 250 693 260
+rect 661 184 693 218
+rect 491 176 693 184
+rect 481 144 491 176
+rect 523 152 693 176
+rect 729 176 761 320
+rect 801 286 833 488
+rect 869 478 901 488
+rect 801 244 833 254
+rect 971 444 1003 454
+rect 971 357 1003 412
+rect 971 315 1037 357
+rect 523 144 533 152
+rect 729 134 761 144
+rect 869 100 901 110
+rect 971 100 1003 315
+rect 355 68 610 100
+rect 642 68 652 100
+rect 961 68 971 100
+rect 1003 68 1013 100
+rect 152 28 184 68
+rect 869 28 901 68
 rect 0 -28 1056 28
 << labels >>
 flabel metal1 624 320 660 352 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel metal1 528 152 580 184 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel metal1 35 300 67 380 0 FreeSans 160 0 0 0 Z
+flabel metal1 19 315 82 357 0 FreeSans 160 0 0 0 Z
 port 3 nsew signal output
-flabel metal1 956 315 1037 357 0 FreeSans 160 0 0 0 ZN
+flabel metal1 971 315 1037 357 0 FreeSans 160 0 0 0 ZN
 port 4 nsew signal output
 flabel metal1 0 560 1056 616 0 FreeSans 160 0 0 0 VDD
 port 5 nsew power bidirectional

@@ -27,6 +27,11 @@ namespace eval char {
     variable settle_share 0.001
     variable settle_passes 3
 
+    # A capacitance run ends 1 ns after the input ramp and doubles its length
+    # until settled, at most capacitance_passes runs (16 ns): the feedback
+    # XOR-XNOR settles in about 4 ns unloaded at ss -40 C.
+    variable capacitance_passes 5
+
     variable start_time 10e-12            ;# s, input edge start
     variable stop_time 50e-9              ;# s, longest delay run
     variable capacitance_slew 0.0966      ;# ns
@@ -237,10 +242,15 @@ proc char::energy_body {job} {
     join $lines \n
 }
 
+# Every output, loaded or not, and every probe inside the cell: a two-output
+# cell's other output still moves, and its energy is part of the run's.
 proc char::watched {job} {
-    set nodes [list [string tolower [dict get $job output]]]
+    set nodes {}
+    foreach output [dict get $job description outputs] {
+        lappend nodes [string tolower $output]
+    }
     foreach node [dict get $job description probes] {
-        lappend nodes [string tolower $node]
+        lappend nodes xcell.[string tolower $node]
     }
     return $nodes
 }
@@ -274,13 +284,7 @@ proc char::leakage_body {job} {
 proc char::capacitance_body {job} {
     variable capacitance_slew
     set input [string tolower [dict get $job input]]
-    set watched {}
-    foreach output [dict get $job description outputs] {
-        lappend watched [string tolower $output]
-    }
-    foreach node [dict get $job description probes] {
-        lappend watched [string tolower $node]
-    }
+    set watched [watched $job]
     set end [dict get $job end]
     set late [Number [expr {0.9 * $end}]]
     set end [Number $end]
@@ -647,8 +651,8 @@ proc char::capacitance_job {base input pass} {
     set others [lsearch -all -inline -exact -not [dict get $description inputs] $input]
     set sides [cell::states $others]
     set end [expr {$start_time + [ramp $capacitance_slew] + (1 << ($pass - 1)) * 1e-9}]
-    set watched [expr {[llength [dict get $description outputs]] + [llength [dict get $description probes]]}]
     set job [dict merge $base [dict create input $input sides $sides end $end pass $pass]]
+    set watched [llength [watched $job]]
     set indices {}
     for {set index 0} {$index < 2 * [llength $sides]} {incr index} {
         lappend indices $index
@@ -696,7 +700,7 @@ proc char::state_power {vdd state currents} {
 proc char::CapacitanceDone {job found} {
     variable results
     variable settle_share
-    variable settle_passes
+    variable capacitance_passes
     set vdd [dict get $job corner vdd]
     set input [dict get $job input]
     set rise {}
@@ -704,7 +708,7 @@ proc char::CapacitanceDone {job found} {
     dict for {index values} $found {
         foreach {late end} [lrange $values 1 end] {
             if {abs($end - $late) > $settle_share * $vdd} {
-                if {[dict get $job pass] >= $settle_passes} {
+                if {[dict get $job pass] >= $capacitance_passes} {
                     error "char: [key $job] capacitance of $input: not settled after [dict get $job pass] runs"
                 }
                 return [list [capacitance_job $job $input [expr {[dict get $job pass] + 1}]]]
