@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root scripts char step_study.tcl]
 source [file join $root scripts char cost_study.tcl]
+source [file join $root scripts char sizing_study.tcl]
 
 # STEP STUDY
 test studies-1.1 {the worst share is found whichever row comes first} -body {
@@ -61,5 +62,39 @@ test studies-2.10 {a missing extracted netlist fails the measurement} -body {
     set study::measured $saved
     list $status $message
 } -returnCodes ok -match glob -result {1 {char: no extracted netlist *hb_none.spice}}
+
+# SIZING STUDY
+proc sizing_output {delays} {
+    set lines {}
+    set step 1
+    foreach {z zn} $delays {
+        lappend lines "HB sizing $step z $z" "HB sizing $step zn $zn"
+        incr step
+    }
+    join $lines \n
+}
+
+test studies-3.1 {the slowest change is found wherever it stands} -body {
+    set delays {1e-10 2e-10 3e-10 4e-10 5e-10 6e-10 7e-10 8e-10 9e-10 1e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9 1.6e-9}
+    list [sizing::slowest [sizing_output $delays]] [sizing::slowest [sizing_output [lreverse $delays]]]
+} -result {{1.6e-9 8 zn} {1.6e-9 1 z}}
+
+test studies-3.2 {a missing delay fails} -body {
+    sizing::slowest [sizing_output {1e-10 2e-10}]
+} -returnCodes error -result {sizing: 2 delays, not 16}
+
+test studies-3.3 {a failed measurement fails} -body {
+    sizing::slowest "HB sizing 1 z failed"
+} -returnCodes error -result {sizing: cannot read "HB sizing 1 z failed"}
+
+test studies-3.4 {the widths given replace the drawn ones and nothing else} -body {
+    set text [sizing::schematic [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] {MN5 0.15}]
+    list [regexp -line {^XN5 XOR XNOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u$} $text] \
+        [regexp -line {^XP6 XNOR XOR VDD VDD sg13_lv_pmos w=1.10u l=0.13u$} $text]
+} -result {1 1}
+
+test studies-3.5 {a device the schematic does not have fails} -body {
+    sizing::schematic [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] {MN9 0.15}
+} -returnCodes error -match glob -result {sizing: *hb_xor_xnor2_1.cdl has no device MN9}
 
 cleanupTests
