@@ -40,8 +40,12 @@ Each signal pin covers a crossing of a vertical track with a pin track where a V
 | `hb_inv_1` | Y | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
 | `hb_tie` | HI | (0.72, 1.68) |
 | `hb_tie` | LO | (1.20, 0.84) |
+| `hb_xor_xnor2_1` | A | (3.12, 1.68), (3.60, 1.68) |
+| `hb_xor_xnor2_1` | B | (2.64, 0.84), (3.12, 0.84) |
+| `hb_xor_xnor2_1` | Z | (0.24, 1.68) |
+| `hb_xor_xnor2_1` | ZN | (5.04, 1.68) |
 
-Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap.
+Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap. The output straps of `hb_xor_xnor2_1` lie between vertical tracks, so each carries a short Metal1 tab on track 4 out to the nearest track at the cell edge.
 
 ## Cell areas
 
