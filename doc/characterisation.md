@@ -72,7 +72,7 @@ Internal energy is the energy drawn from VDD, less the leakage of the state befo
 
 A capacitance run ends 1 ns after the input ramp and runs again twice as long until it has settled, at most five runs (16 ns). The feedback XOR-XNOR needs the fourth run at ss and -40 C, where it settles in about 4 ns with no load.
 
-A cell with two outputs (`hb_xor_xnor2_1`) has a table for each output, measured with that output loaded and the other one open, and every run watches both outputs and the probes. Each output's internal power then holds the whole supply energy of the change, as the kit's Liberty does for Q and Q_N of sg13g2_dfrbp_1, and signoff's arcs check compares it that way on both outputs. A power tool that adds the internal power of both outputs counts that energy twice, so a block that uses only one output is estimated high.
+A cell with two outputs (`hb_xor_xnor2_1`) has a table for each output, measured with that output loaded and the other one open, and every run watches both outputs and the probes. Each output's internal power then holds the whole supply energy of the change. The kit's typical Liberty does the same for Q and Q_N of sg13g2_dfrbp_1, whose CLK tables both start at about 0.030 pJ, and signoff's arcs check passed the energy of both outputs of `hb_xor_xnor2_1`. A power tool that adds the internal power of both outputs counts that energy twice, so a block that uses only one output is estimated high.
 
 Pin capacitance is the largest over the side states and both edges, which for an input on transmission-gate diffusion is the state with the gate on. Leakage is the power of the supply and of every input source, because an input held high feeds gate leakage into the cell, and the cell's leakage is the mean over its input states.
 
