@@ -385,7 +385,57 @@ test char-9.1 {one point of the typical Liberty against a second simulation} -bo
         [expr {abs($drawn - 0.3e-12 * 1.2 * 1.2) < 0.02 * 0.3e-12 * 1.2 * 1.2}]
 } -result {1 1 1 1}
 
-foreach folder {pool fixed_rise fixed_fall point settle} {
+# TWO OUTPUTS
+set feedback_xor [cell::read [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.tcl]]
+set feedback_xor_netlist [file join $root build extracted hb_xor_xnor2_1.spice]
+
+test char-10.1 {a two-output cell watches both outputs and its probes inside the cell} -body {
+    char::watched [dict create description $feedback_xor output ZN]
+} -result {z zn xcell.xor xcell.xnor}
+
+test char-10.2 {the energy deck of one output settles the other, unloaded, output too} -body {
+    set job [dict create description $feedback_xor corner $typical_corner netlist $feedback_xor_netlist \
+        ports {A B Z ZN VDD VSS} input A output Z edge rise out rise side {B 0} \
+        points [list [dict create index 0 slew 0.0966 load 0.001 step 1e-12 end 1e-9 pass 1]]]
+    set text [char::energy_body $job]
+    list [regexp {find v\(zn\) at=} $text] [regexp {find v\(xcell\.xnor\) at=} $text] \
+        [regexp {cload} [char::circuit $job]] [regexp {cload zn} [char::circuit $job]]
+} -result {1 1 1 0}
+
+# The step rule of the feedback XOR at the point where it is hardest, a slow
+# input into a light load: each table entry against 1 ps runs of both of its
+# side states, the slower of which the entry must be.
+test char-10.3 {hb_xor_xnor2_1 A to Z at 2.5074 ns and 1 fF agrees with 1 ps runs} -body {
+    if {![file isfile $typical_liberty] || ![file isfile $feedback_xor_netlist]} {
+        error "no $typical_liberty or $feedback_xor_netlist: run make first"
+    }
+    set liberty [liberty::read $typical_liberty]
+    set timing [lindex [dict get $liberty cells hb_xor_xnor2_1 pins Z timing] 0]
+    set arc [lindex [cell::arcs $feedback_xor] 0]
+    set verdicts [list [dict get $timing related_pin] [dict get $timing timing_sense]]
+    foreach out {rise fall} {
+        set slowest {}
+        foreach case [dict get $arc cases] {
+            if {[dict get $case out] ne $out} {
+                continue
+            }
+            set point [lindex [char::grid_points] 42]
+            dict set point step 1e-12
+            set job [char::fixed_delay_job $feedback_xor $typical_corner $feedback_xor_netlist $case A Z [list $point]]
+            set found [dict get [char::run_one $job [file join [temporaryDirectory] xor_$out]] 42]
+            if {$slowest eq "" || [lindex $found 0] > [lindex $slowest 0]} {
+                set slowest $found
+            }
+        }
+        lassign $slowest delay slew
+        set table_delay [expr {[lindex [dict get $timing cell_$out values] 6 0] * 1e-9}]
+        set table_slew [expr {[lindex [dict get $timing ${out}_transition values] 6 0] * 1e-9}]
+        lappend verdicts [char::agrees $delay $table_delay] [char::agrees $slew $table_slew]
+    }
+    set verdicts
+} -result {A non_unate 1 1 1 1}
+
+foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests
