@@ -72,11 +72,11 @@ if {[catch {
 
     # COST REPORT
     set report [list "characterisation on $jobs workers: $seconds s" \
-        [format "%-12s %-8s %-12s %9s %5s %8s %10s" cell corner kind processes runs seconds "s/run"]]
+        [format "%-16s %-8s %-12s %9s %5s %8s %10s" cell corner kind processes runs seconds "s/run"]]
     dict for {key entry} [char::cost $statistics] {
         lassign $key cell corner kind
         dict with entry {
-            lappend report [format "%-12s %-8s %-12s %9d %5d %8.2f %10.4f" $cell $corner $kind \
+            lappend report [format "%-16s %-8s %-12s %9d %5d %8.2f %10.4f" $cell $corner $kind \
                 $processes $runs $seconds [expr {$seconds / $runs}]]
         }
     }
