@@ -1,5 +1,5 @@
 * Distance of the pass and feedback nodes from their rails, every ordered pair of input vectors
-.param hold=50n ramp=0.1n
+.param hold=50n ramp=0.1n    ; over ten times the slowest settling, at ss and -40 C
 .csparam hold = {hold}
 .csparam supply = {vdd}
 
@@ -33,7 +33,7 @@ xload_zn zn_xor zn_xor_load vdd 0 hb_inv_1
 
 .control
 * The largest step is held to 0.2 ns, which keeps the integration error on a
-* held node under 0.01% of VDD (0.1% at 1 ns).
+* held node under 0.01% of VDD (about 0.1% at 1 ns).
 let stop = xor_holds * hold
 tran 10p $&stop 0 200p
 

@@ -11,32 +11,12 @@ foreach corner [limits::corners [file join $root signoff huddle_booth.limits.tom
 }
 
 # NETLISTS
-# Until the layout is drawn, the schematic stands in for the extracted
-# netlist, with the kit's devices called as the subcircuits they are.
 proc xor_netlist {} {
-    global root
-    set extracted [file join $root build extracted hb_xor_xnor2_1.spice]
-    if {[file isfile $extracted]} {
-        return $extracted
-    }
-    set folder [file join $root cells hb_xor_xnor2_1]
-    if {[file exists [file join $folder hb_xor_xnor2_1.mag]]} {
+    set extracted [file join $::root build extracted hb_xor_xnor2_1.spice]
+    if {![file isfile $extracted]} {
         error "rails: no $extracted: run make first"
     }
-    set schematic [file join $folder hb_xor_xnor2_1.cdl]
-    if {![file isfile $schematic]} {
-        error "rails: no $extracted and no schematic $schematic"
-    }
-    set lines {}
-    foreach line [split [tcl_file::text $schematic rails] \n] {
-        if {[regexp -nocase {^m} $line]} {
-            set line X$line
-        }
-        lappend lines $line
-    }
-    set path [file join $::rails_scratch hb_xor_xnor2_1_schematic.spice]
-    char::write_file $path [join $lines \n]
-    return $path
+    return $extracted
 }
 
 # The feedback NMOS of the XOR node is found by its nets, since extraction
@@ -202,13 +182,23 @@ test rails-2.2 {a netlist without that NMOS fails} -body {
     broken_netlist [broken_netlist [xor_netlist]]
 } -returnCodes error -match glob -result {rails: * has no NMOS gated by XNOR on XOR}
 
-test rails-2.3 {a netlist with other ports fails} -body {
+test rails-2.3 {a missing netlist fails} -body {
+    run_rails missing [file join $rails_scratch none.spice] $corners(tt)
+} -returnCodes error -match glob -result {char: no extracted netlist *none.spice}
+
+test rails-2.4 {a netlist with other ports fails} -body {
     set netlist [makeFile ".subckt hb_xor_xnor2_1 B A Z ZN VDD VSS\n.ends\n" swapped.spice]
     run_rails swapped $netlist $corners(tt)
 } -returnCodes error -match glob -result {rails: hb_xor_xnor2_1 in * has the ports B A Z ZN VDD VSS}
 
+test rails-2.5 {a cell without the probed nodes fails} -body {
+    set netlist [model_cell renamed 0 0]
+    char::write_file $netlist [string map {XNOR NNODE XOR PNODE} [tcl_file::text $netlist rails]]
+    rails_figure [run_rails renamed $netlist $corners(tt)] hb_xor_xnor2_1
+} -returnCodes error -match glob -result {rails: ngspice: *}
+
 # THE DECK BY HAND
-# At 1.2 V, 0.1 V is 8.333% and 0.0612 V is 5.1%.
+# At 1.2 V, 0.1 V is 8.333% of VDD, 0.0588 V is 4.9% and 0.0612 V is 5.1%.
 test rails-3.1 {XOR 0.1 V above VSS in one vector gives 8.333} -body {
     percent [rails_figure [run_rails xor_low [model_cell xor_low 0.1 0] $corners(tt)] hb_xor_xnor2_1]
 } -result 8.333
@@ -226,9 +216,10 @@ test rails-3.4 {a node on the opposite rail gives 100} -body {
     percent [rails_figure [run_rails inverted [model_cell inverted 0 0 1] $corners(tt)] hb_xor_xnor2_1]
 } -result 100.000
 
-test rails-3.5 {0.0612 V off the rail lies just past 5} -body {
-    percent [rails_figure [run_rails past_limit [model_cell past_limit 0.0612 0] $corners(tt)] hb_xor_xnor2_1]
-} -result 5.100
+test rails-3.5 {0.0588 V off the rail lies just inside 5 and 0.0612 V just past} -body {
+    list [percent [rails_figure [run_rails inside_limit [model_cell inside_limit 0.0588 0] $corners(tt)] hb_xor_xnor2_1]] \
+        [percent [rails_figure [run_rails past_limit [model_cell past_limit 0.0612 0] $corners(tt)] hb_xor_xnor2_1]]
+} -result {4.900 5.100}
 
 # Vectors are read back from the input levels that the deck sampled.
 test rails-3.6 {every vector is entered from each of the other three} -body {
@@ -253,7 +244,8 @@ test rails-4.1 {the cell keeps its nodes within 5% of their rails at every corne
 } -result {1 1 1}
 
 # Without the feedback NMOS the XOR node stops a PMOS threshold above VSS
-# in 00 and keeps VDD in 11, where nothing pulls it down.
+# in 00 and keeps VDD in 11, where nothing pulls it down. The first hold of
+# 00 starts from the operating point, not from an edge, and is left out.
 test rails-4.2 {the cell without its XOR feedback NMOS lies far past 5} -body {
     set output [run_rails broken [broken_netlist [xor_netlist]] $corners(tt)]
     set low {}
