@@ -42,9 +42,11 @@ later step, the row says so and names its row in ``signoff/pending``.
      - A third corner, ``ss_cold`` (ss, 1.08 V, -40 C), is characterised
        and signed off like the others, and the feedback devices are sized
        for it.
-     - Later. All checks at ``ss_cold`` on ``hb_xor_xnor2_1``, which is not
-       drawn yet. The ``ss_cold`` corner is already in the locked limits.
-       Pending row ``review1:finding2``.
+     - Now. Signoff logic, liberty, arcs and the spec row
+       ``rail_xor_xnor2`` at ``ss_cold`` on ``hb_xor_xnor2_1``, whose
+       feedback devices were sized with ``scripts/char/sizing_study.tcl``:
+       3.40 ns as drawn against 7.95 ns with the first sizing at ss -40 C on
+       the schematic (``doc/cells.md``).
    * - 3
      - The block GDS would not carry the pSD band
      - high
