@@ -77,7 +77,7 @@ From the committed Liberty files, made at commit 3f7ad45. Delays are from the in
 
 The worst delay is A to Z rising at tt and B to ZN falling at ss, both at 2.5074 ns and 0.3 pF. At ss and -40 C it is B to Z falling at 0.0186 ns and 0.3 pF, and every fall of Z and rise of ZN at that corner carries the 4 ns of the feedback loop. B gives the same figures as A within 2%. The kit's sg13g2_xor2_1 leaks 185 pW at tt.
 
-The rails bench (`benches/rails.sp`) holds each of the four input vectors 50 ns, entering each from every other one, and reads XOR and XNOR 1 ns before the next change against the rail that the inputs call for. `signoff sim signoff/huddle_booth.toml rails` at commit 413a87e printed `hb_xor_xnor2_1_pct` = 0.0057 at tt, 0.0014 at ss and 0.0012 at ss -40 C, against the limit of 5% of VDD. With the feedback NMOS MN5 removed, a copy of the cell printed 113% at tt, because nothing then pulls XOR down at A = B = 1 (a test in `tests/rails.test` keeps that case).
+The rails bench (`benches/rails.sp`) holds each of the four input vectors 50 ns, entering each from every other one, and reads XOR and XNOR 1 ns before the next change against the rail that the inputs call for. `signoff sim signoff/huddle_booth.toml rails` at commit 413a87e printed `hb_xor_xnor2_1_pct` = 0.0057 at tt, 0.0014 at ss and 0.0012 at ss -40 C, against the limit of 5% of VDD. For a copy of the cell with the feedback NMOS MN5 removed the bench prints over 50% at tt, because nothing then pulls XOR down at A = B = 1, and a test in `tests/rails.test` holds it to that.
 
 ## Rules for cells not drawn yet
 
