@@ -1,4 +1,4 @@
-CELLS := hb8_tap hb8_inv_1 hb8_xor_xnor2_1 hb8_xor_xnor2_1_seven_order
+CELLS := hb8_tap hb8_inv_1 hb8_xor_xnor2_1 hb8_xor_xnor2_1_seven_routing
 STUDY := study/eight_tracks
 BUILD := build/eight_tracks
 ifndef PDK_ROOT

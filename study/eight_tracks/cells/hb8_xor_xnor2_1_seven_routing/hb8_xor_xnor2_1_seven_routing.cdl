@@ -1,4 +1,4 @@
-.SUBCKT hb8_xor_xnor2_1_seven_order A B Z ZN VDD VSS
+.SUBCKT hb8_xor_xnor2_1_seven_routing A B Z ZN VDD VSS
 * XOR node: PMOS pass pair, NMOS feedback from XNOR
 MP1 XOR A B VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 MP2 XOR B A VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
