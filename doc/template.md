@@ -67,4 +67,32 @@ signoff's lvs check reports the same four areas from the layouts (`hb_inv_1.area
 
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
-Against the kit the seven-track row saves 22% on every cell of the same width. Whether it beats an eight-track row depends on the denser cells, so the eight-track draw of `hb_inv_1` and `hb_xor_xnor2_1` is made once the XOR-XNOR cell exists (row `release1:template:eight_tracks` in `signoff/pending`).
+## Seven or eight tracks
+
+The seven-track row is kept only if its cells are smaller than an eight-track draw of the same cells. We drew `hb_inv_1` and `hb_xor_xnor2_1` on an eight-track template (3.36 um, with this row's rails, pin-track rule and band widths) with the devices of the library's schematics, each as narrow as we could route it. The template, the cells and their build are in `study/eight_tracks/`, whose README describes them.
+
+| cell | row | size (um) | area (um2) | measured by |
+| --- | --- | --- | --- | --- |
+| `hb_inv_1` | seven tracks | 1.44 x 2.94 | 4.2336 | library run |
+| `hb8_inv_1` | eight tracks | 1.44 x 3.36 | 4.8384 | study run |
+| sg13g2_inv_1 | kit, nine tracks | 1.44 x 3.78 | 5.4432 | kit LEF |
+| `hb_xor_xnor2_1` | seven tracks | 5.28 x 2.94 | 15.5232 | library run |
+| `hb8_xor_xnor2_1` | eight tracks | 4.32 x 3.36 | 14.5152 | study run |
+| `hb8_xor_xnor2_1_seven_routing` | eight tracks | 4.80 x 3.36 | 16.1280 | study run |
+| sg13g2_xor2_1 and sg13g2_xnor2_1 | kit, nine tracks | 2 x 3.84 x 3.78 | 29.0304 | kit LEF |
+
+Both runs were made at commit 2b2006b, and every size comes from the awk command above.
+
+- Library run: `make layout`, then `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs, and reported `hb_inv_1.area_um2` = 4.2336 and `hb_xor_xnor2_1.area_um2` = 15.523. The sizes are those of `lef/*.lef`.
+- Study run: `make -f study/eight_tracks/Makefile signoff`, which builds the study's GDS and LEF and runs `signoff run study/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs for every study cell, and reported `hb8_inv_1.area_um2` = 4.8384, `hb8_xor_xnor2_1.area_um2` = 14.515 and `hb8_xor_xnor2_1_seven_routing.area_um2` = 16.128. The sizes are those of `build/eight_tracks/lef/*.lef`.
+
+Eight tracks gives the smaller XOR-XNOR: nine sites against eleven, 6.5% less area, which is the area of the kit's sg13g2_xor2_1 alone for both outputs. Seven tracks gives the smaller inverter, by 12.5% at the same width. The row height is therefore reopened.
+
+The inverter is three sites at either height, because its width is set along the row by contact, gate and contact with Act.b to the neighbours.
+
+The diffusion of the XOR-XNOR alone needs 4.08 um, because each band holds five gates in three chains, eight contacted diffusions at a pitch of 0.51 um. The rest of the width is Metal1 routing between the bands. In the seven-track cell XNOR climbs and XOR descends in two Metal1 columns beside the pass pairs, and XOR descends in a third column to the inverter to ZN, which brings the cell to 5.28 um. At eight tracks the gap between the bands is 1.04 um and holds gate contacts at two heights, y = 1.26 and 1.74. XOR and XNOR then enter the gap through one shared column. At the feedback pair XNOR runs in GatPoly at y = 1.26 under the Metal1 of XOR, which contacts the gate of MP6 at y = 1.74 directly above. XOR reaches the gate of the inverter to ZN through a contact above that inverter's PMOS. The cell thus adds a single column of 0.17 um to its diffusion. With the seven-track cell's routing the eight-track cell takes ten sites (`hb8_xor_xnor2_1_seven_routing`), more area than at seven tracks. The nine-site routing does not carry over to seven tracks, where Cnt.e admits gate-contact centres only between y = 1.17 and 1.35. We did not draw a seven-track version of it.
+
+Two points weigh on the decision:
+
+- The nine-site cell keeps the PMOS at each side low in its band and lets the pSD that Magic grows around it cross the cell side, by 0.075 um on the Z side. signoff's abutment check accepts this. `hb_xor_xnor2_1` instead keeps all p-diffusion 0.18 um inside the cell edges. Under that rule the nine-site arrangement, whose p-diffusion spans 4.04 um, needs 4.40 um and so ten sites (16.128 um2), and seven tracks would be smaller by 3.75%.
+- Only these two cells were compared. The pass-logic cells not drawn yet may favour either height.
