@@ -8,7 +8,7 @@ set grid              0.005     ;# Magic internal unit
 
 # SUPPLY RAILS
 set rail_layer        Metal1
-set rail_width        0.28      ;# centred on the cell edge; not a wide line (M1.e), so M1.b applies beside it
+set rail_width        0.28      ;# centred on the cell edge, narrower than an M1.e wide line
 set rail_vss_y        0
 set rail_vdd_y        3.36
 
@@ -28,7 +28,7 @@ set nmos_bottom       0.27      ;# mirrored poly end caps lie 2 * (0.27 - Gat.c)
 set nmos_top          0.95      ;# one finger up to 0.68, as in the seven-track row
 set pmos_bottom       1.99      ;# pmos_top - 1.10, one finger up to 1.10 as in the seven-track row
 set pmos_top          3.09      ;# row_height - 0.27, the end-cap rule at the VDD edge
-set gate_contact_y    1.26      ;# track 3; Cnt.e admits contact centres from 1.17 to 1.77, so a second height fits
+set gate_contact_y    1.26      ;# track 3, and Cnt.e admits centres from 1.17 to 1.77 for a second height
 set gate_length       0.13
 set devices           {sg13_lv_nmos sg13_lv_pmos}
 

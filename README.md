@@ -51,3 +51,4 @@ Sign-off is `signoff run signoff/huddle_booth.toml` for the library and `signoff
 | `signoff/` | the signoff configurations, the locked specification limits and the pending list |
 | `tests/` | the project's own tcltest tests |
 | `doc/` | the template note, the cells, the design review table, characterisation and CI times |
+| `study/eight_tracks/` | the eight-track row study behind the row height, outside the library and its build |
