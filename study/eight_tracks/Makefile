@@ -49,8 +49,25 @@ $(BUILD)/lef/hb8_site.lef: scripts/site.tcl $(TEMPLATE)
 	@echo "lef   hb8_site"
 
 # SIGN-OFF
-signoff: all
-	signoff run $(STUDY)/eight_tracks.toml --only drc,abutment,lvs
+# The configuration is written here rather than kept in the repository: it
+# serves the drawn checks of this study only, and the library's make test runs
+# every configuration in the repository whole.
+$(BUILD)/eight_tracks.toml: $(STUDY)/Makefile
+	@mkdir -p $(@D)
+	@printf '%s\n' \
+	    'kind = "cells"' \
+	    'kit = "ihp-sg13g2"' \
+	    '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.2' 'temp = 25' \
+	    '[[corner]]' 'name = "ss"' 'process = "ss"' 'vdd = 1.08' 'temp = 125' \
+	    '[library]' \
+	    'cells = ["hb8_tap", "hb8_inv_1", "hb8_xor_xnor2_1", "hb8_xor_xnor2_1_seven_routing"]' \
+	    'layout = "$(BUILD)/gds/{cell}.gds"' \
+	    'schematic = "$(STUDY)/cells/{cell}/{cell}.cdl"' \
+	    'lef = ["$(BUILD)/lef/{cell}.lef", "$(BUILD)/lef/hb8_site.lef"]' \
+	    'tap = "hb8_tap"' > $@
+
+signoff: all $(BUILD)/eight_tracks.toml
+	signoff run $(BUILD)/eight_tracks.toml --only drc,abutment,lvs
 
 clean:
 	rm -rf $(BUILD)

@@ -84,7 +84,7 @@ The seven-track row is kept only if its cells are smaller than an eight-track dr
 Both runs were made at commit 2b2006b, and every size comes from the awk command above.
 
 - Library run: `make layout`, then `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs, and reported `hb_inv_1.area_um2` = 4.2336 and `hb_xor_xnor2_1.area_um2` = 15.523. The sizes are those of `lef/*.lef`.
-- Study run: `make -f study/eight_tracks/Makefile signoff`, which builds the study's GDS and LEF and runs `signoff run study/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs for every study cell, and reported `hb8_inv_1.area_um2` = 4.8384, `hb8_xor_xnor2_1.area_um2` = 14.515 and `hb8_xor_xnor2_1_seven_routing.area_um2` = 16.128. The sizes are those of `build/eight_tracks/lef/*.lef`.
+- Study run: `make -f study/eight_tracks/Makefile signoff`, which builds the study's GDS and LEF and runs `signoff run build/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs for every study cell, and reported `hb8_inv_1.area_um2` = 4.8384, `hb8_xor_xnor2_1.area_um2` = 14.515 and `hb8_xor_xnor2_1_seven_routing.area_um2` = 16.128. The sizes are those of `build/eight_tracks/lef/*.lef`.
 
 Eight tracks gives the smaller XOR-XNOR: nine sites against eleven, 6.5% less area, which is the area of the kit's sg13g2_xor2_1 alone for both outputs. Seven tracks gives the smaller inverter, by 12.5% at the same width. The row height is therefore reopened.
 

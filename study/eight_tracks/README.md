@@ -46,4 +46,4 @@ From the worktree root:
 make -f study/eight_tracks/Makefile signoff
 ```
 
-This builds the GDS and the LEF of every study cell with the library's `scripts/gds.tcl` and `scripts/lef.tcl`, and the site LEF with `scripts/site.tcl`, into `build/eight_tracks/`. It then runs `signoff run study/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. The Magic scripts read `tech/template.tcl` and `cells/CELL/CELL.mag` from the folder they run in, so the Makefile runs them in `build/eight_tracks/stage`, which links this folder's template and cells under those names. The widths and areas, with the runs that measured them, are in `doc/template.md`.
+The signoff configuration of the study is written by the Makefile into `build/eight_tracks/`, because it serves these drawn checks only and the library's `make test` runs every configuration of the repository whole. CI does not run the study. This builds the GDS and the LEF of every study cell with the library's `scripts/gds.tcl` and `scripts/lef.tcl`, and the site LEF with `scripts/site.tcl`, into `build/eight_tracks/`. It then runs `signoff run build/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. The Magic scripts read `tech/template.tcl` and `cells/CELL/CELL.mag` from the folder they run in, so the Makefile runs them in `build/eight_tracks/stage`, which links this folder's template and cells under those names. The widths and areas, with the runs that measured them, are in `doc/template.md`.
