@@ -243,19 +243,20 @@ test rails-4.1 {the cell keeps its nodes within 5% of their rails at every corne
     }
 } -result {1 1 1}
 
-# Without the feedback NMOS the XOR node stops a PMOS threshold above VSS
-# in 00 and keeps VDD in 11, where nothing pulls it down. The first hold of
-# 00 starts from the operating point, not from an edge, and is left out.
+# The pass pairs see the inverted inputs. Without the feedback NMOS the XOR
+# node stops a PMOS threshold above VSS in 11, where both pass PMOS pull it
+# down, and in 00 nothing drives it at all. Every hold of 11 is entered from
+# an edge.
 test rails-4.2 {the cell without its XOR feedback NMOS lies far past 5} -body {
     set output [run_rails broken [broken_netlist [xor_netlist]] $corners(tt)]
     set low {}
     foreach {- a} [regexp -all -line -inline {^xor_a\s*=\s*(\S+)} $output] {- b} [regexp -all -line -inline {^xor_b\s*=\s*(\S+)} $output] \
             {- node} [regexp -all -line -inline {^xor_node\s*=\s*(\S+)} $output] {
-        if {$a < 0.6 && $b < 0.6} {
+        if {$a > 0.6 && $b > 0.6} {
             lappend low [expr {$node > 0.2 && $node < 0.5}]
         }
     }
-    list [expr {[rails_figure $output hb_xor_xnor2_1] > 50}] [lrange $low 1 end]
+    list [expr {[rails_figure $output hb_xor_xnor2_1] > 50}] $low
 } -result {1 {1 1 1}}
 
 file delete -force $rails_scratch

@@ -90,7 +90,7 @@ test studies-3.3 {a failed measurement fails} -body {
 test studies-3.4 {the widths given replace the drawn ones and nothing else} -body {
     set text [sizing::schematic [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] {MN5 0.15}]
     list [regexp -line {^XN5 XOR XNOR VSS VSS sg13_lv_nmos w=0.15u l=0.13u$} $text] \
-        [regexp -line {^XP6 XNOR XOR VDD VDD sg13_lv_pmos w=1.10u l=0.13u$} $text]
+        [regexp -line {^XP6 XNOR XOR VDD VDD sg13_lv_pmos w=0.68u l=0.13u$} $text]
 } -result {1 1}
 
 test studies-3.5 {a device the schematic does not have fails} -body {
