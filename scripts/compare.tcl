@@ -1,0 +1,1202 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here char engine.tcl]
+source [file join $here char limits.tcl]
+
+namespace eval compare {
+    variable cell hb_xor_xnor2_1
+    variable kit_cells {sg13g2_xor2_1 sg13g2_xnor2_1}
+
+    # BENCH
+    variable slew 0.0966                  ;# ns, 20% to 80%
+    variable loads {0.0234 0.0648}        ;# pF
+    variable window 10e-9                 ;# s after the ramp, doubled on each settling rerun
+
+    # DRIVER EFFECT
+    variable effect_points {{0.0186 0.001} {0.0966 0.0234} {0.3294 0.0648}}   ;# ns, pF
+    variable fanouts {1 4}
+    variable effect_share 0.05
+    variable effect_floor 2e-12           ;# s
+
+    variable drivers {
+        buffer {cell sg13g2_buf_1 input A output X inverting 0}
+        inverter {cell hb_inv_1 input A output Y inverting 1}
+    }
+
+    # The kit cells' functions, as the kit's Liberty gives them.
+    variable kit_functions {
+        sg13g2_xor2_1 {inputs {A B} output X function "A^B"}
+        sg13g2_xnor2_1 {inputs {A B} output Y function "!(A^B)"}
+    }
+
+    variable kit_lef {ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
+    variable kit_cdl {ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl}
+
+    variable results
+}
+
+# CELL VIEWS
+proc compare::kit_description {name} {
+    variable kit_functions
+    if {![dict exists $kit_functions $name]} {
+        error "compare: no function known for kit cell $name"
+    }
+    set entry [dict get $kit_functions $name]
+    set pins [dict create]
+    foreach input [dict get $entry inputs] {
+        dict set pins $input [dict create direction input function {}]
+    }
+    dict set pins [dict get $entry output] [dict create direction output function [dict get $entry function]]
+    dict create name $name role logic pins $pins inputs [dict get $entry inputs] \
+        outputs [list [dict get $entry output]] probes {} precharge {}
+}
+
+proc compare::kit_file {parts} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "compare: PDK_ROOT is not set"
+    }
+    file join $env(PDK_ROOT) {*}$parts
+}
+
+# Width and height in um of one macro, from its SIZE line.
+proc compare::lef_size {path macro} {
+    if {![file isfile $path]} {
+        error "compare: no LEF $path"
+    }
+    set text [tcl_file::text $path compare]
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            if {[lindex $words 0] eq "MACRO" && [lindex $words 1] eq $macro} {
+                set inside 1
+            }
+            continue
+        }
+        if {[lindex $words 0] eq "END" && [lindex $words 1] eq $macro} {
+            error "compare: $path: MACRO $macro has no SIZE"
+        }
+        if {[lindex $words 0] ne "SIZE"} {
+            continue
+        }
+        set real {[0-9]+(\.[0-9]+)?}
+        if {![regexp "^\\s*SIZE\\s+($real)\\s+BY\\s+($real)\\s*;\\s*\$" $line -> width - height]
+                || $width <= 0 || $height <= 0} {
+            error "compare: $path line $number: SIZE of $macro is not \"SIZE width BY height ;\": [string trim $line]"
+        }
+        return [list $width $height]
+    }
+    if {$inside} {
+        error "compare: $path: MACRO $macro is not closed"
+    }
+    error "compare: $path has no MACRO $macro"
+}
+
+# Devices of one subcircuit of a CDL file: M lines.
+proc compare::device_count {path cell} {
+    set text [regsub -all {\n\+} [tcl_file::text $path compare] " "]
+    set inside 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$count == 0} {
+                error "compare: $path: $cell has no devices"
+            }
+            return $count
+        }
+        if {[string match m* $first]} {
+            incr count
+        }
+    }
+    error "compare: $path has no complete subcircuit $cell"
+}
+
+# Inputs of a cell that reach a drain or source in its netlist, where an
+# input passes its driver's current on to internal nodes.
+proc compare::passed_pins {path cell inputs} {
+    set ports [char::ports $path $cell]
+    foreach input $inputs {
+        if {$input ni $ports} {
+            error "compare: input $input of $cell is not a port in $path"
+        }
+    }
+    set text [regsub -all {\n\+} [tcl_file::text $path compare] " "]
+    set inside 0
+    set passed {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            set inside [expr {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]}]
+            continue
+        }
+        if {$first in {.ends .end}} {
+            break
+        }
+        if {![regexp {^[mx]} $first] || ![regexp {^sg13_\w+_[np]mos$} [lindex $words 5]]} {
+            continue
+        }
+        foreach node [list [lindex $words 1] [lindex $words 3]] {
+            if {$node in $inputs && $node ni $passed} {
+                lappend passed $node
+            }
+        }
+    }
+    lsort $passed
+}
+
+# BENCH
+# A bench is a dict of name, corner, netlists (cell -> path), inputs, drive
+# (input -> ideal, buffer or inverter), instances and points. An instance
+# is a dict of cell, description, copies and loaded: the output pins that
+# carry the load, measured on the first copy. Every input of an instance
+# is a bench input of the same name.
+proc compare::circuit {bench} {
+    variable drivers
+    set vdd [dict get $bench corner vdd]
+    set netlists [dict get $bench netlists]
+    set lines {}
+    foreach path [lsort -unique [dict values $netlists]] {
+        if {![file isfile $path]} {
+            error "compare: no extracted netlist $path"
+        }
+        lappend lines ".include $path"
+    }
+
+    # DRIVERS
+    foreach input [dict get $bench inputs] {
+        set net [string tolower $input]
+        lappend lines "vin_$net ${net}_source 0 dc 0 pulse(0 0 0 1p 1p 1 2)"
+        set kind [dict get $bench drive $input]
+        if {$kind eq "ideal"} {
+            lappend lines "vmeter_$net ${net}_source $net 0"
+            continue
+        }
+        if {![dict exists $drivers $kind]} {
+            error "compare: unknown driver $kind"
+        }
+        set driver [dict get $drivers $kind]
+        set cell [dict get $driver cell]
+        set nodes {}
+        foreach port [ports $bench $cell] {
+            switch -- $port {
+                VDD {lappend nodes ${net}_supply}
+                VSS {lappend nodes 0}
+                default {
+                    if {$port eq [dict get $driver input]} {
+                        lappend nodes ${net}_source
+                    } elseif {$port eq [dict get $driver output]} {
+                        lappend nodes ${net}_driver
+                    } else {
+                        error "compare: port $port of driver $cell is neither its input nor its output"
+                    }
+                }
+            }
+        }
+        lappend lines "vdriver_$net ${net}_supply 0 $vdd" "xdriver_$net $nodes $cell" \
+            "vmeter_$net ${net}_driver $net 0"
+    }
+
+    # CELLS
+    set number 0
+    foreach instance [dict get $bench instances] {
+        incr number
+        set cell [dict get $instance cell]
+        set description [dict get $instance description]
+        lappend lines "vcell$number cell${number}_supply 0 $vdd"
+        set ports [ports $bench $cell]
+        for {set copy 1} {$copy <= [dict get $instance copies]} {incr copy} {
+            set label c${number}_$copy
+            set nodes {}
+            foreach port $ports {
+                if {$port eq "VDD"} {
+                    lappend nodes cell${number}_supply
+                } elseif {$port eq "VSS"} {
+                    lappend nodes 0
+                } elseif {$port in [dict get $description inputs]} {
+                    if {$port ni [dict get $bench inputs]} {
+                        error "compare: input $port of $cell is not an input of bench [dict get $bench name]"
+                    }
+                    lappend nodes [string tolower $port]
+                } elseif {$port in [dict get $description outputs]} {
+                    lappend nodes ${label}_[string tolower $port]
+                } else {
+                    error "compare: port $port of $cell is not in its description"
+                }
+            }
+            lappend lines "x$label $nodes $cell"
+            foreach pin [dict get $instance loaded] {
+                set node ${label}_[string tolower $pin]
+                lappend lines "cload_$node $node 0 1f"
+            }
+        }
+    }
+    return $lines
+}
+
+proc compare::ports {bench cell} {
+    set netlists [dict get $bench netlists]
+    if {![dict exists $netlists $cell]} {
+        error "compare: bench [dict get $bench name] has no netlist for $cell"
+    }
+    set path [dict get $netlists $cell]
+    if {![file isfile $path]} {
+        error "compare: no extracted netlist $path"
+    }
+    set ports [char::ports $path $cell]
+    if {"VDD" ni $ports || "VSS" ni $ports} {
+        error "compare: $cell in $path has no VDD or VSS port"
+    }
+    return $ports
+}
+
+# Supplies in the order their charges are printed: the drivers', then the
+# cells'.
+proc compare::supplies {bench} {
+    set names {}
+    foreach input [dict get $bench inputs] {
+        if {[dict get $bench drive $input] ne "ideal"} {
+            lappend names vdriver_[string tolower $input]
+        }
+    }
+    for {set number 1} {$number <= [llength [dict get $bench instances]]} {incr number} {
+        lappend names vcell$number
+    }
+    return $names
+}
+
+# The loaded outputs of each instance's first copy, as {node tree} pairs.
+proc compare::measured {bench} {
+    set pairs {}
+    set number 0
+    foreach instance [dict get $bench instances] {
+        incr number
+        foreach pin [dict get $instance loaded] {
+            set function [dict get $instance description pins $pin function]
+            lappend pairs c${number}_1_[string tolower $pin] [cell::parse $function]
+        }
+    }
+    return $pairs
+}
+
+proc compare::load_names {bench} {
+    set names {}
+    set number 0
+    foreach instance [dict get $bench instances] {
+        incr number
+        for {set copy 1} {$copy <= [dict get $instance copies]} {incr copy} {
+            foreach pin [dict get $instance loaded] {
+                lappend names cload_c${number}_${copy}_[string tolower $pin]
+            }
+        }
+    }
+    return $names
+}
+
+# Nodes that must have settled: pins, driver outputs, every output and the
+# probes of every copy.
+proc compare::watched {bench} {
+    set nodes {}
+    foreach input [dict get $bench inputs] {
+        set net [string tolower $input]
+        lappend nodes $net
+        if {[dict get $bench drive $input] ne "ideal"} {
+            lappend nodes ${net}_driver
+        }
+    }
+    set number 0
+    foreach instance [dict get $bench instances] {
+        incr number
+        for {set copy 1} {$copy <= [dict get $instance copies]} {incr copy} {
+            foreach pin [dict get $instance description outputs] {
+                lappend nodes c${number}_${copy}_[string tolower $pin]
+            }
+            foreach probe [dict get $instance description probes] {
+                lappend nodes xc${number}_$copy.[string tolower $probe]
+            }
+        }
+    }
+    return $nodes
+}
+
+# Source levels for the logic levels of some inputs: an inverting driver's
+# input takes the complement.
+proc compare::source_levels {bench levels} {
+    variable drivers
+    set sources [dict create]
+    dict for {input level} $levels {
+        set kind [dict get $bench drive $input]
+        if {$kind ne "ideal" && [dict get $drivers $kind inverting]} {
+            set level [expr {!$level}]
+        }
+        dict set sources $input $level
+    }
+    return $sources
+}
+
+proc compare::before {point} {
+    dict merge [dict get $point side] [list [dict get $point input] [expr {[dict get $point edge] eq "fall"}]]
+}
+
+proc compare::after {point} {
+    dict merge [dict get $point side] [list [dict get $point input] [expr {[dict get $point edge] eq "rise"}]]
+}
+
+# The edge of an output in a transition: rise, fall or none.
+proc compare::output_edge {tree point} {
+    set from [cell::evaluate $tree [before $point]]
+    set to [cell::evaluate $tree [after $point]]
+    if {$from == $to} {
+        return none
+    }
+    expr {$to ? "rise" : "fall"}
+}
+
+proc compare::number {value} {
+    format %.6g $value
+}
+
+proc compare::point {index input edge side slew load} {
+    dict create index $index input $input edge $edge side $side slew $slew load $load \
+        step [expr {[char::ramp $slew] / $char::ramp_steps}] pass 1 settle 1
+}
+
+# Every single-input transition from every input state, at each load.
+proc compare::transitions {inputs slew loads} {
+    set points {}
+    set index 0
+    foreach load $loads {
+        foreach state [cell::states $inputs] {
+            foreach input $inputs {
+                set edge [expr {[dict get $state $input] ? "fall" : "rise"}]
+                lappend points [point $index $input $edge [dict remove $state $input] $slew $load]
+                incr index
+            }
+        }
+    }
+    return $points
+}
+
+proc compare::end_time {point} {
+    variable window
+    expr {$char::start_time + [char::ramp [dict get $point slew]] + $window * (1 << ([dict get $point settle] - 1))}
+}
+
+# TRANSITION DECK
+# Each point prints, for every measured output, its delay from the
+# switching source's 50% point and its 20% to 80% slew (0 where it does not
+# switch); the charge of every supply; the integral of v(pin) * i(pin) at
+# every input pin; and every watched node at 90% and at 100% of the run.
+proc compare::transition_body {job} {
+    variable drivers
+    set vdd [dict get $job corner vdd]
+    set middle [compare::number [expr {$char::delay_level * $vdd}]]
+    set corner [dict create corner [dict get $job corner]]
+    set lines {}
+    foreach point [dict get $job points] {
+        set input [dict get $point input]
+        set kind [dict get $job drive $input]
+        if {$kind ne "ideal" && [dict get $drivers $kind inverting]} {
+            error "compare: switching input $input of [dict get $job name] has an inverting driver"
+        }
+        set source [string tolower $input]_source
+        set end [end_time $point]
+        set late [compare::number [expr {0.9 * $end}]]
+        set end [compare::number $end]
+        set step [compare::number [dict get $point step]]
+        lappend lines {*}[char::side_lines $corner [source_levels $job [dict get $point side]]] \
+            {*}[char::pulse_line [dict merge $corner [list input $input]] [dict get $point edge] [dict get $point slew]]
+        foreach load [load_names $job] {
+            lappend lines "alter $load = [compare::number [expr {[dict get $point load] * 1e-12}]]"
+        }
+        lappend lines "tran $step $end 0 $step"
+
+        set fields {}
+        set number 0
+        foreach {node tree} [measured $job] {
+            set out [output_edge $tree $point]
+            if {$out eq "none"} {
+                lappend lines "let hb_delay$number = 0" "let hb_slew$number = 0"
+            } else {
+                lassign [char::thresholds $vdd $out] first last
+                lappend lines \
+                    "let hb_final$number = v($node)\[length(time) - 1\]" \
+                    "if hb_final$number [expr {$out eq "rise" ? ">" : "<"}] $middle" \
+                    "  meas tran hb_delay$number trig v($source) val=$middle [dict get $point edge]=1 targ v($node) val=$middle $out=1" \
+                    "  meas tran hb_slew$number trig v($node) val=[compare::number $first] $out=1 targ v($node) val=[compare::number $last] $out=1" \
+                    "else" \
+                    "  let hb_delay$number = -1" \
+                    "  let hb_slew$number = -1" \
+                    "end"
+            }
+            lappend fields "\$&hb_delay$number" "\$&hb_slew$number"
+            incr number
+        }
+        set number 0
+        foreach supply [supplies $job] {
+            lappend lines "meas tran hb_supply$number integ i($supply) from=0 to=$end"
+            lappend fields "\$&hb_supply$number"
+            incr number
+        }
+        set number 0
+        foreach pin [dict get $job inputs] {
+            set net [string tolower $pin]
+            lappend lines "let hb_power$number = v($net) * i(vmeter_$net)" \
+                "meas tran hb_flow$number integ hb_power$number from=0 to=$end"
+            lappend fields "\$&hb_flow$number"
+            incr number
+        }
+        set number 0
+        foreach node [watched $job] {
+            lappend lines "meas tran hb_late$number find v($node) at=$late" \
+                "let hb_end$number = v($node)\[length(time) - 1\]"
+            lappend fields "\$&hb_late$number" "\$&hb_end$number"
+            incr number
+        }
+        lappend lines "echo \"HB transition [dict get $point index] [join $fields]\"" "destroy all"
+    }
+    join $lines \n
+}
+
+proc compare::transition_fields {bench} {
+    expr {[llength [measured $bench]] + [llength [supplies $bench]] \
+        + [llength [dict get $bench inputs]] + 2 * [llength [watched $bench]]}
+}
+
+# STATIC DECK
+# One operating point for every input state; prints the current of every
+# supply and the level of every measured output.
+proc compare::static_body {job} {
+    set corner [dict create corner [dict get $job corner]]
+    set lines {}
+    set index 0
+    foreach state [cell::states [dict get $job inputs]] {
+        lappend lines {*}[char::side_lines $corner [source_levels $job $state]] op
+        set fields {}
+        foreach supply [supplies $job] {
+            lappend fields "\$&i($supply)"
+        }
+        foreach {node tree} [measured $job] {
+            lappend fields "\$&v($node)"
+        }
+        lappend lines "echo \"HB static $index [join $fields]\"" "destroy all"
+        incr index
+    }
+    join $lines \n
+}
+
+# JOBS
+proc compare::job {bench kind title fields indices done body} {
+    set job [dict merge $bench [dict create kind $kind title $title fields $fields \
+        indices $indices done $done description [dict create name [dict get $bench name]]]]
+    dict set job text [join [list [char::header [dict get $bench corner] $title] {*}[circuit $job] \
+        .control "set noinit" [$body $job] .endc .end ""] \n]
+    return $job
+}
+
+proc compare::key {bench} {
+    return "[dict get $bench name] at [dict get $bench corner name]"
+}
+
+proc compare::transition_job {bench points} {
+    set bench [dict replace $bench points $points]
+    job $bench transition "transitions of [key $bench]" [transition_fields $bench] \
+        [lmap point $points {dict get $point index}] [namespace current]::TransitionDone transition_body
+}
+
+proc compare::static_job {bench} {
+    set count [llength [cell::states [dict get $bench inputs]]]
+    set indices {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend indices $index
+    }
+    job $bench static "static power of [key $bench]" \
+        [expr {[llength [supplies $bench]] + [llength [measured $bench]] / 2}] $indices \
+        [namespace current]::StaticDone static_body
+}
+
+# RESULTS
+# A point runs again with a finer step where a measured output edge spans
+# fewer than char::edge_steps steps, and longer where a watched node has not
+# settled, within the characteriser's limits on both.
+proc compare::TransitionDone {job found} {
+    variable results
+    set vdd [dict get $job corner vdd]
+    set measured [measured $job]
+    set supplies [supplies $job]
+    set inputs [dict get $job inputs]
+    set watched [watched $job]
+    set where [dict get $job title]
+
+    set again {}
+    foreach point [dict get $job points] {
+        set index [dict get $point index]
+        set values [dict get $found $index]
+        set step [dict get $point step]
+        set at 0
+        set delays [dict create]
+        set short {}
+        foreach {node tree} $measured {
+            lassign [lrange $values $at [expr {$at + 1}]] delay slew
+            incr at 2
+            if {[output_edge $tree $point] eq "none"} {
+                continue
+            }
+            if {$slew <= 0} {
+                error "compare: $where point $index: slew $slew at $node"
+            }
+            dict set delays $node $delay
+            if {$slew < $char::edge_steps * $step} {
+                lappend short $slew
+            }
+        }
+        set charges [dict create]
+        foreach supply $supplies {
+            dict set charges $supply [lindex $values $at]
+            incr at
+        }
+        set flows [dict create]
+        foreach input $inputs {
+            dict set flows $input [lindex $values $at]
+            incr at
+        }
+        set settled 1
+        set pins [dict create]
+        foreach input $inputs {
+            dict set pins [string tolower $input] [dict get [after $point] $input]
+        }
+        foreach node $watched {
+            lassign [lrange $values $at [expr {$at + 1}]] late end
+            incr at 2
+            if {abs($end - $late) > $char::settle_share * $vdd} {
+                set settled 0
+            }
+            if {[dict exists $pins $node] && abs($end - [dict get $pins $node] * $vdd) > 0.1 * $vdd} {
+                error "compare: $where point $index: pin [string toupper $node] ends at $end V"
+            }
+        }
+
+        if {[llength $short]} {
+            if {[dict get $point pass] >= $char::passes} {
+                error "compare: $where point $index: output edge of [tcl::mathfunc::min {*}$short] s still under $char::edge_steps steps after $char::passes runs"
+            }
+            dict set point step [expr {[tcl::mathfunc::min {*}$short] / ($char::refine_margin * $char::edge_steps)}]
+            dict incr point pass
+        }
+        if {!$settled} {
+            if {[dict get $point settle] >= $char::settle_passes} {
+                error "compare: $where point $index: not settled after $char::settle_passes runs"
+            }
+            dict incr point settle
+        }
+        if {[llength $short] || !$settled} {
+            lappend again $point
+            continue
+        }
+        dict set results([key $job]) points $index [dict create point $point delays $delays \
+            charges $charges flows $flows end [end_time $point]]
+    }
+    if {[llength $again]} {
+        return [list [transition_job $job $again]]
+    }
+    return {}
+}
+
+# Static power in W of every input state, the sum over every supply.
+proc compare::StaticDone {job found} {
+    variable results
+    set vdd [dict get $job corner vdd]
+    set states [cell::states [dict get $job inputs]]
+    set supplies [llength [supplies $job]]
+    set powers {}
+    dict for {index values} $found {
+        set state [lindex $states $index]
+        set power 0.0
+        foreach current [lrange $values 0 [expr {$supplies - 1}]] {
+            set power [expr {$power - $vdd * $current}]
+        }
+        foreach {node tree} [measured $job] level [lrange $values $supplies end] {
+            set expected [cell::evaluate $tree $state]
+            if {abs($level - $expected * $vdd) > 0.1 * $vdd} {
+                error "compare: [key $job] state {$state}: $node is at $level V"
+            }
+        }
+        lappend powers $power
+    }
+    dict set results([key $job]) static $powers
+    return {}
+}
+
+# FIGURES
+# Energy of a transition in J: the charge drawn from every supply at VDD,
+# less the static power of the state before the input's 50% point and of
+# the state after it. Charges in C, powers in W, times in s.
+proc compare::transition_energy {vdd charges before after middle end} {
+    set drawn 0.0
+    foreach charge $charges {
+        set drawn [expr {$drawn - $vdd * $charge}]
+    }
+    expr {$drawn - $before * $middle - $after * ($end - $middle)}
+}
+
+proc compare::state_code {inputs levels} {
+    set code 0
+    foreach input $inputs {
+        set code [expr {2 * $code + [dict get $levels $input]}]
+    }
+    return $code
+}
+
+proc compare::mean {values} {
+    if {[llength $values] == 0} {
+        error "compare: no values to average"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc compare::largest {values} {
+    if {[llength $values] == 0} {
+        error "compare: no values to pick from"
+    }
+    tcl::mathfunc::max {*}$values
+}
+
+# Per transition at one load: energy in J, what entered through the pins in
+# J, and the delay of every measured output that switched in s.
+proc compare::transition_figures {bench load} {
+    variable results
+    set key [key $bench]
+    if {![info exists results($key)] || ![dict exists $results($key) static]} {
+        error "compare: no results for $key"
+    }
+    set vdd [dict get $bench corner vdd]
+    set inputs [dict get $bench inputs]
+    set static [dict get $results($key) static]
+    set energies {}
+    set flows {}
+    set delays {}
+    foreach point [dict get $bench points] {
+        if {[dict get $point load] != $load} {
+            continue
+        }
+        set index [dict get $point index]
+        if {![dict exists $results($key) points $index]} {
+            error "compare: $key has no result for point $index"
+        }
+        set result [dict get $results($key) points $index]
+        set middle [expr {$char::start_time + 0.5 * [char::ramp [dict get $point slew]]}]
+        lappend energies [transition_energy $vdd [dict values [dict get $result charges]] \
+            [lindex $static [state_code $inputs [before $point]]] \
+            [lindex $static [state_code $inputs [after $point]]] \
+            $middle [dict get $result end]]
+        lappend flows [tcl::mathop::+ {*}[dict values [dict get $result flows]]]
+        lappend delays {*}[dict values [dict get $result delays]]
+    }
+    if {[llength $energies] == 0} {
+        error "compare: $key has no transition at $load pF"
+    }
+    dict create energies $energies flows $flows delays $delays
+}
+
+proc compare::summary {figures} {
+    dict create \
+        energy_mean [mean [dict get $figures energies]] energy_largest [largest [dict get $figures energies]] \
+        flow_mean [mean [dict get $figures flows]] flow_largest [largest [dict get $figures flows]] \
+        delay_worst [largest [dict get $figures delays]] delay_mean [mean [dict get $figures delays]]
+}
+
+# DRIVER EFFECT
+# An added delay is absorbed where it stays within effect_share of the
+# ideal-source delay or effect_floor, whichever is larger: the tolerance
+# between a Liberty table and signoff's own simulation.
+proc compare::effect_limit {delay} {
+    variable effect_share
+    variable effect_floor
+    expr {max($effect_share * $delay, $effect_floor)}
+}
+
+proc compare::absorbed {delay difference} {
+    expr {$difference <= [effect_limit $delay]}
+}
+
+# Rows are dicts with delay and difference; returns the row whose
+# difference takes the largest share of its limit, the first on a tie.
+proc compare::worst_effect {rows} {
+    if {[llength $rows] == 0} {
+        error "compare: no driver effect to judge"
+    }
+    set worst ""
+    foreach row $rows {
+        set share [expr {[dict get $row difference] / [effect_limit [dict get $row delay]]}]
+        if {$worst eq "" || $share > $best} {
+            set worst $row
+            set best $share
+        }
+    }
+    return $worst
+}
+
+# Benches of one cell at one corner, three for each arc that has a passed
+# side input: side inputs from ideal sources, and the passed ones from the
+# inverter driver with one and with four copies of the cell on it. The
+# switching input is always ideal.
+proc compare::effect_benches {description corner netlists passed} {
+    variable effect_points
+    variable fanouts
+    set name [dict get $description name]
+    set inputs [dict get $description inputs]
+    set benches {}
+    foreach arc [cell::arcs $description] {
+        set related [dict get $arc related]
+        set pin [dict get $arc pin]
+        set static [lsearch -all -inline -exact -not $inputs $related]
+        set statics_passed {}
+        foreach input $static {
+            if {$input in $passed} {
+                lappend statics_passed $input
+            }
+        }
+        if {[llength $statics_passed] == 0} {
+            continue
+        }
+        set points {}
+        set index 0
+        foreach case [dict get $arc cases] {
+            foreach pair $effect_points {
+                lassign $pair slew load
+                lappend points [point $index $related [dict get $case edge] [dict get $case side] $slew $load]
+                incr index
+            }
+        }
+        set variants [list ideal 1]
+        foreach fanout $fanouts {
+            lappend variants inverter $fanout
+        }
+        foreach {kind copies} $variants {
+            set drive [dict create]
+            foreach input $inputs {
+                dict set drive $input [expr {$input in $statics_passed ? $kind : "ideal"}]
+            }
+            lappend benches [dict create name "$name $related>$pin $kind x$copies" \
+                corner $corner netlists $netlists inputs $inputs drive $drive \
+                instances [list [dict create cell $name description $description copies $copies loaded [list $pin]]] \
+                points $points arc $arc variant [list $kind $copies] passed $statics_passed]
+        }
+    }
+    return $benches
+}
+
+# One row per arc, case, point and number of copies on the inverter: the
+# ideal delay, the delay with the inverter, their difference, and the energy
+# that the ideal sources of the passed side inputs delivered.
+proc compare::effect_rows {benches} {
+    variable results
+    set reference [dict create]
+    foreach bench $benches {
+        if {[dict get $bench variant] eq {ideal 1}} {
+            dict set reference [list [dict get $bench arc related] [dict get $bench arc pin] [dict get $bench corner name]] $bench
+        }
+    }
+    set rows {}
+    foreach bench $benches {
+        lassign [dict get $bench variant] kind copies
+        if {$kind eq "ideal"} {
+            continue
+        }
+        set arc [dict get $bench arc]
+        set reference_key [list [dict get $arc related] [dict get $arc pin] [dict get $bench corner name]]
+        if {![dict exists $reference $reference_key]} {
+            error "compare: no ideal-source bench beside [key $bench]"
+        }
+        set ideal [dict get $reference $reference_key]
+        lassign [measured $bench] node tree
+        foreach point [dict get $bench points] {
+            set index [dict get $point index]
+            foreach candidate [list $bench $ideal] {
+                if {![dict exists $results([key $candidate]) points $index]} {
+                    error "compare: [key $candidate] has no result for point $index"
+                }
+            }
+            set driven [dict get $results([key $bench]) points $index delays $node]
+            set reference_result [dict get $results([key $ideal]) points $index]
+            set delay [dict get $reference_result delays $node]
+            set energy 0.0
+            foreach input [dict get $bench passed] {
+                set energy [expr {$energy + [dict get $reference_result flows $input]}]
+            }
+            lappend rows [dict create corner [dict get $bench corner name] related [dict get $arc related] \
+                pin [dict get $arc pin] out [output_edge $tree $point] side [dict get $point side] \
+                slew [dict get $point slew] load [dict get $point load] copies $copies \
+                delay $delay driven $driven difference [expr {$driven - $delay}] energy $energy]
+        }
+    }
+    return $rows
+}
+
+# RUN
+proc compare::run {benches static workers work} {
+    variable results
+    array unset results
+    set jobs {}
+    foreach bench $benches {
+        set results([key $bench]) [dict create points {}]
+        lappend jobs [transition_job $bench [dict get $bench points]]
+    }
+    foreach bench $static {
+        lappend jobs [static_job $bench]
+    }
+    file delete -force $work
+    file mkdir $work
+    char::run_pool $jobs $workers $work
+}
+
+# The commit of the working tree, marked where anything but the given
+# generated files differs from it.
+proc compare::revision {generated} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        error "compare: no git commit: $commit"
+    }
+    set pathspec [list .]
+    foreach path $generated {
+        lappend pathspec ":(exclude)$path"
+    }
+    if {[catch {exec git status --porcelain -- {*}$pathspec} changes]} {
+        error "compare: git status failed: $changes"
+    }
+    if {[string trim $changes] ne ""} {
+        append commit " + local changes"
+    }
+    return $commit
+}
+
+# DOCUMENTS
+proc compare::femto {joules} {
+    format %.1f [expr {$joules * 1e15}]
+}
+
+proc compare::pico {seconds} {
+    format %.0f [expr {$seconds * 1e12}]
+}
+
+proc compare::corner_label {corner} {
+    format "%s, %.2f V, %s C" [dict get $corner name] [dict get $corner vdd] [dict get $corner temp]
+}
+
+proc compare::side_text {side} {
+    set terms {}
+    dict for {pin level} $side {
+        lappend terms "$pin = $level"
+    }
+    join $terms ", "
+}
+
+proc compare::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat { --- |} [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    join $lines \n
+}
+
+# The text between the driver-effect markers of a hand-written file is
+# replaced, and nothing else.
+namespace eval compare {
+    variable section_start "<!-- driver effect: generated by scripts/compare.tcl, do not edit by hand -->"
+    variable section_end "<!-- end of driver effect -->"
+}
+
+proc compare::replace_section {text section} {
+    variable section_start
+    variable section_end
+    set first [string first $section_start $text]
+    set last [string first $section_end $text]
+    if {$first < 0 || $last < 0} {
+        error "compare: the driver-effect markers are missing"
+    }
+    if {[string first $section_start $text [expr {$first + 1}]] >= 0
+            || [string first $section_end $text [expr {$last + 1}]] >= 0} {
+        error "compare: a driver-effect marker is given twice"
+    }
+    if {$last < $first} {
+        error "compare: the driver-effect markers are out of order"
+    }
+    set head [string range $text 0 [expr {$first + [string length $section_start] - 1}]]
+    set tail [string range $text $last end]
+    return "$head\n$section\n$tail"
+}
+
+proc compare::comparison_text {run figures} {
+    variable cell
+    variable kit_cells
+    variable slew
+    variable loads
+    set lines [list "<!-- Generated by scripts/compare.tcl; edit the script and run it again, not this file. -->" \
+        "# Comparison with the kit" "" \
+        "`$cell` gives XOR and XNOR of A and B in one cell. The kit needs two cells for the pair, `[lindex $kit_cells 0]` and `[lindex $kit_cells 1]`, so we compare our cell with each of them and with both together. Every figure below comes from `[dict get $run command]` at commit `[dict get $run commit]`." \
+        "" "## Area" ""]
+
+    # AREA
+    set rows {}
+    set ours [dict get $figures area $cell]
+    set our_area [expr {[lindex $ours 0] * [lindex $ours 1]}]
+    lappend rows [list "`$cell`" {*}$ours [format %.2f $our_area] ""]
+    set pair 0.0
+    foreach kit $kit_cells {
+        lassign [dict get $figures area $kit] width height
+        set area [expr {$width * $height}]
+        set pair [expr {$pair + $area}]
+        lappend rows [list "`$kit`" $width $height [format %.2f $area] [format %.2f [expr {$our_area / $area}]]]
+    }
+    lappend rows [list "both kit cells" "" "" [format %.2f $pair] [format %.2f [expr {$our_area / $pair}]]]
+    lappend lines [table {cell "width (um)" "height (um)" "area (um²)" "ours over it"} $rows] "" \
+        "Widths and heights are the SIZE lines of `lef/$cell.lef` and of the kit's `sg13g2_stdcell.lef`. Our row is 2.94 um high and the kit's 3.78 um." \
+        "" "## Transistor count" ""
+
+    # DEVICES
+    set rows [list [list "`$cell`" [dict get $figures devices $cell] "no count for the gate alone"]]
+    set total 0
+    foreach kit $kit_cells {
+        set count [dict get $figures devices $kit]
+        incr total $count
+        lappend rows [list "`$kit`" $count ""]
+    }
+    lappend rows [list "both kit cells" $total ""]
+    lappend lines [table {cell "devices in the CDL" thesis} $rows] "" \
+        "The thesis (\"64 x 64 Bit Multiplier Using Pass Logic\", Appendix, XOR-XNOR Combination Gate) gives the gate as the pass-logic expressions XOR = A'(B) + B'(A) + AB(0) and XNOR = A(B) + B(A) + A'B'(1). Its figure of the circuit did not survive the text extraction, and the text states no transistor count for the gate alone. Our reading is the feedback form of those expressions, which has six devices: four pass devices and two feedback devices. Our CDL adds an output inverter to each of the two nodes." \
+        "" "## Energy and delay" "" \
+        "Every cell is simulated in ngspice on its extracted netlist, with the same bench for ours and the kit's:" "" \
+        "- Each input pin is driven by its own extracted `sg13g2_buf_1` on a supply of its own. The buffer's input is an ideal ramp of $slew ns (20% to 80%) or a DC level, and a 0 V source between buffer and pin meters what enters the pin." \
+        "- The cell has its own supply. The loaded outputs carry [join [lmap load $loads {format "%g fF" [expr {$load * 1e3}]}] { or }], and the other outputs are unloaded." \
+        "- Every single-input transition from every input state runs, eight for two inputs, at every corner." \
+        "- The energy of a transition is what every supply (both buffers and the cell) delivers until every node has settled, less the static power of the input states before and after the edge. The ideal ramps at the buffer inputs are not counted, because every bench has the same buffers." \
+        "- \"Through the pins\" is the integral of v(pin) times i(pin), summed over both pins. Both pins of our cell feed pass-device diffusion, so this is energy that the buffers deliver into the cell's internal nodes. The kit cells' pins feed gates only, so for them it is the energy of the gate charge, which a falling pin gives back, and its mean is close to zero." \
+        "- The delay runs from the buffer's input at 50% to the output at 50%, so it holds the buffer's own delay, which is alike for every cell. Worst and mean are over every transition that switches a loaded output."]
+
+    # BENCH TABLES
+    set header {cell corner "energy, mean (fJ)" "energy, largest (fJ)" "through the pins, mean (fJ)" "through the pins, largest (fJ)" "delay, worst (ps)" "delay, mean (ps)"}
+    foreach comparison [dict get $figures comparisons] {
+        lappend lines "" "### [dict get $comparison title]"
+        foreach load $loads {
+            set rows {}
+            foreach entry [dict get $comparison entries] {
+                foreach corner [dict get $figures corners] {
+                    set summary [dict get $entry summaries [dict get $corner name] $load]
+                    lappend rows [list [dict get $entry label] [dict get $corner name] \
+                        [femto [dict get $summary energy_mean]] [femto [dict get $summary energy_largest]] \
+                        [femto [dict get $summary flow_mean]] [femto [dict get $summary flow_largest]] \
+                        [pico [dict get $summary delay_worst]] [pico [dict get $summary delay_mean]]]
+                }
+            }
+            lappend lines "" "At [format %g [expr {$load * 1e3}]] fF:" "" [table $header $rows]
+        }
+    }
+
+    # MEANING
+    set both [lindex [dict get $figures comparisons] end]
+    lassign [dict get $both entries] our_entry kit_entry
+    set typical [dict get [lindex [dict get $figures corners] 0] name]
+    set load [lindex $loads 0]
+    set ours [dict get $our_entry summaries $typical $load]
+    set kits [dict get $kit_entry summaries $typical $load]
+    set energy_ratio [expr {[dict get $ours energy_mean] / [dict get $kits energy_mean]}]
+    set delay_ratio [expr {[dict get $ours delay_worst] / [dict get $kits delay_worst]}]
+    set share [expr {100.0 * [dict get $ours flow_mean] / [dict get $ours energy_mean]}]
+    lappend lines "" "## What the figures mean" "" \
+        "- With both outputs loaded at $typical and [format %g [expr {$load * 1e3}]] fF, our cell takes [format %.2f $energy_ratio] times the mean energy of the two kit cells together, and its worst delay is [format %.2f $delay_ratio] times theirs. Of our mean energy, [format %.0f $share]% enters through the pins, drawn from the buffers' supplies and not from the cell's." \
+        "- The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. It leaves out what a real driver's resistance adds to an arc that charges a node through a passed input, and the energy that enters through the pins. Both are in the figures above, which is why they are taken from the buffer's input and summed over every supply. `doc/cells.md` gives the delay part per arc." \
+        ""
+    join $lines \n
+}
+
+proc compare::effect_case {row} {
+    dict remove $row copies driven difference
+}
+
+proc compare::effect_text {run rows corners} {
+    variable cell
+    variable effect_share
+    variable effect_floor
+    variable fanouts
+    set most [lindex $fanouts end]
+    set worst [worst_effect $rows]
+    set limit [effect_limit [dict get $worst delay]]
+    set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
+    set cells [expr {[dict get $worst copies] == 1 ? "one cell" : "[dict get $worst copies] cells"}]
+    set where "[dict get $worst related] to [dict get $worst pin] [dict get $worst out] with [side_text [dict get $worst side]] at [dict get $worst corner], [dict get $worst slew] ns and [dict get $worst load] pF, with $cells on the inverter"
+    set figure "[format %+.1f [expr {[dict get $worst difference] * 1e12}]] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%)"
+    if {[absorbed [dict get $worst delay] [dict get $worst difference]]} {
+        set verdict "It is within the limit of [format %.1f [expr {$limit * 1e12}]] ps there, so the block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
+    } else {
+        set verdict "It is over the limit of [format %.1f [expr {$limit * 1e12}]] ps there, so the block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
+    }
+    set lines [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
+        "Both inputs of `$cell` feed pass-device diffusion. For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty, and the static side pin is driven either by an ideal DC source or by an extracted `hb_inv_1` whose input is held at the complement. The other output is unloaded. In the column for $most cells the inverter drives the static pin of $most copies of the cell, whose switching pins share one ramp, the most that a driver in the block carries. The source energy is what the static pin's ideal source delivers until every node has settled (the integral of V times i). The switching input is not measured this way, because its own driver already sees the pin capacitance that the Liberty gives for the state with the gate on." \
+        "" \
+        "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation. The worst effect is $figure, on $where. $verdict"]
+
+    set many [dict create]
+    foreach row $rows {
+        if {[dict get $row copies] == $most} {
+            dict set many [effect_case $row] [dict get $row difference]
+        }
+    }
+    set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" \
+        "difference (%)" "$most cells, difference (ps)" "source energy (fJ)"]
+    foreach corner $corners {
+        set table_rows {}
+        foreach row $rows {
+            if {[dict get $row corner] ne [dict get $corner name] || [dict get $row copies] != 1} {
+                continue
+            }
+            if {![dict exists $many [effect_case $row]]} {
+                error "compare: no $most-cell result beside [dict get $row related] to [dict get $row pin] at [dict get $row corner]"
+            }
+            lappend table_rows [list "[dict get $row related] to [dict get $row pin]" [dict get $row out] \
+                [side_text [dict get $row side]] [dict get $row slew] [dict get $row load] \
+                [format %.1f [expr {[dict get $row delay] * 1e12}]] [format %.1f [expr {[dict get $row driven] * 1e12}]] \
+                [format %+.1f [expr {[dict get $row difference] * 1e12}]] \
+                [format %+.1f [expr {100.0 * [dict get $row difference] / [dict get $row delay]}]] \
+                [format %+.1f [expr {[dict get $many [effect_case $row]] * 1e12}]] [femto [dict get $row energy]]]
+        }
+        lappend lines "" "#### [corner_label $corner]" "" [table $header $table_rows]
+    }
+    join $lines \n
+}
+
+# COMMAND
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    proc usage {} {
+        puts stderr "usage: tclsh scripts/compare.tcl ?-jobs N? ?-netlist CELL=PATH? LIMITS WORKDIR COMPARISON_MD CELLS_MD"
+        exit 2
+    }
+    set command "tclsh scripts/compare.tcl $argv"
+    set jobs [exec nproc]
+    set overrides [dict create]
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option value]
+        switch -- $option {
+            -jobs {set jobs $value}
+            -netlist {
+                if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $value -> name path]} {
+                    usage
+                }
+                dict set overrides $name [file normalize $path]
+            }
+            default usage
+        }
+    }
+    if {[llength $argv] != 4 || ![string is integer -strict $jobs] || $jobs < 1} {
+        usage
+    }
+    lassign $argv limits_file work comparison_path cells_path
+
+    if {[catch {
+        set cell $compare::cell
+        set corners [limits::corners $limits_file]
+        set description [cell::read [file join cells $cell $cell.tcl]]
+        set netlists [dict create]
+        foreach name [list $cell {*}$compare::kit_cells sg13g2_buf_1 hb_inv_1] {
+            dict set netlists $name [file normalize [file join build extracted $name.spice]]
+        }
+        set netlists [dict merge $netlists $overrides]
+        set cells_text [tcl_file::text $cells_path compare]
+        compare::replace_section $cells_text ""
+
+        # VIEWS
+        set figures [dict create corners $corners]
+        dict set figures area $cell [compare::lef_size [file join lef $cell.lef] $cell]
+        dict set figures devices $cell [compare::device_count [file join cells $cell $cell.cdl] $cell]
+        foreach kit $compare::kit_cells {
+            dict set figures area $kit [compare::lef_size [compare::kit_file $compare::kit_lef] $kit]
+            dict set figures devices $kit [compare::device_count [compare::kit_file $compare::kit_cdl] $kit]
+        }
+        set passed [compare::passed_pins [dict get $netlists $cell] $cell]
+        foreach kit $compare::kit_cells {
+            if {[llength [compare::passed_pins [dict get $netlists $kit] $kit]]} {
+                error "compare: kit cell $kit has passed inputs, and the text says it has none"
+            }
+        }
+
+        # BENCHES
+        set points [compare::transitions {A B} $compare::slew $compare::loads]
+        set ours [dict create cell $cell description $description copies 1]
+        set kit [dict create copies 1]
+        set xor [lindex $compare::kit_cells 0]
+        set xnor [lindex $compare::kit_cells 1]
+        set layouts [list \
+            "Z loaded, against $xor" [list [dict merge $ours {loaded Z}]] \
+                [list [dict merge $kit [dict create cell $xor description [compare::kit_description $xor] loaded X]]] \
+            "ZN loaded, against $xnor" [list [dict merge $ours {loaded ZN}]] \
+                [list [dict merge $kit [dict create cell $xnor description [compare::kit_description $xnor] loaded Y]]] \
+            "Both outputs loaded, against $xor and $xnor on the same buffers" [list [dict merge $ours {loaded {Z ZN}}]] \
+                [list [dict merge $kit [dict create cell $xor description [compare::kit_description $xor] loaded X]] \
+                      [dict merge $kit [dict create cell $xnor description [compare::kit_description $xnor] loaded Y]]]]
+        set benches {}
+        set comparisons {}
+        foreach {title our_instances kit_instances} $layouts {
+            set entries {}
+            foreach label [list "`$cell`" [join [lmap instance $kit_instances {format "`%s`" [dict get $instance cell]}] " + "]] \
+                    instances [list $our_instances $kit_instances] {
+                set entry [dict create label $label benches {}]
+                foreach corner $corners {
+                    set bench [dict create name "$label, $title" corner $corner netlists $netlists \
+                        inputs {A B} drive {A buffer B buffer} instances $instances points $points]
+                    lappend benches $bench
+                    dict lappend entry benches $bench
+                }
+                lappend entries $entry
+            }
+            lappend comparisons [dict create title $title entries $entries]
+        }
+        set effect {}
+        foreach corner $corners {
+            lappend effect {*}[compare::effect_benches $description $corner $netlists $passed]
+        }
+        if {[llength $effect] == 0} {
+            error "compare: $cell has no arc with a passed side input"
+        }
+
+        # SIMULATION
+        set started [clock milliseconds]
+        compare::run [concat $benches $effect] $benches $jobs $work
+        puts "compare: [llength $benches] benches and [llength $effect] driver-effect benches in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+
+        # FIGURES
+        set filled {}
+        foreach comparison $comparisons {
+            set entries {}
+            foreach entry [dict get $comparison entries] {
+                set summaries [dict create]
+                foreach bench [dict get $entry benches] {
+                    foreach load $compare::loads {
+                        dict set summaries [dict get $bench corner name] $load \
+                            [compare::summary [compare::transition_figures $bench $load]]
+                    }
+                }
+                lappend entries [dict replace $entry summaries $summaries]
+            }
+            lappend filled [dict replace $comparison entries $entries]
+        }
+        dict set figures comparisons $filled
+        set rows [compare::effect_rows $effect]
+
+        # DOCUMENTS
+        set run [dict create command $command commit [compare::revision [list $comparison_path $cells_path]]]
+        char::write_file $comparison_path [compare::comparison_text $run $figures]
+        char::write_file $cells_path [compare::replace_section $cells_text [compare::effect_text $run $rows $corners]]
+        puts "compare: wrote $comparison_path and the driver-effect section of $cells_path"
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
