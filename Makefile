@@ -17,8 +17,12 @@ CHARACTERISER := $(foreach name,characterise engine cell limits liberty,scripts/
 LIMITS := signoff/huddle_booth.limits.toml
 TYPICAL := build/lib/huddle_booth_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
+KIT_CELLS := sg13g2_buf_1 sg13g2_xor2_1 sg13g2_xnor2_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+COMPARED := hb_xor_xnor2_1
+COMPARISON := scripts/compare.tcl $(foreach name,engine cell limits,scripts/char/$(name).tcl) scripts/tcl_file.tcl
 
-.PHONY: all layout extract characterise verilog views test own-tests signoff signoff-domino clean
+.PHONY: all layout extract characterise verilog views comparison test own-tests signoff signoff-domino clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -72,6 +76,17 @@ $(VERILOG) &: build/lib/done scripts/verilog.tcl scripts/char/liberty.tcl script
 	@tclsh scripts/verilog.tcl $(TYPICAL) build/verilog
 	@echo "verilog $(CELLS)"
 
+# COMPARISON WITH THE KIT
+$(KIT_EXTRACTED) &: signoff/kit_reference.toml
+	@mkdir -p build
+	@signoff extract signoff/kit_reference.toml $(KIT_CELLS) > build/extract_kit.log 2>&1 \
+	    || { tail -n 20 build/extract_kit.log; exit 1; }
+	@echo "extracted $(KIT_CELLS)"
+
+comparison: $(KIT_EXTRACTED) build/extracted/hb_inv_1.spice build/extracted/$(COMPARED).spice \
+	    lef/$(COMPARED).lef cells/$(COMPARED)/$(COMPARED).cdl cells/$(COMPARED)/$(COMPARED).tcl $(COMPARISON) $(LIMITS)
+	@tclsh scripts/compare.tcl -jobs $(JOBS) $(LIMITS) build/compare doc/comparison.md doc/cells.md
+
 # COMMITTED VIEWS
 views: all
 	cp $(LEF) lef/
@@ -90,7 +105,7 @@ test: all
 	cat signoff/pending; \
 	exit $$status
 
-own-tests:
+own-tests: $(KIT_EXTRACTED)
 	@$(STAGE) "own tests" tclsh tests/all.tcl
 
 signoff: all

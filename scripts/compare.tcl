@@ -394,9 +394,10 @@ proc compare::end_time {point} {
 
 # TRANSITION DECK
 # Each point prints, for every measured output, its delay from the
-# switching source's 50% point and its 20% to 80% slew (0 where it does not
-# switch); the charge of every supply; the integral of v(pin) * i(pin) at
-# every input pin; and every watched node at 90% and at 100% of the run.
+# switching source's 50% point and its 20% to 80% slew (0 where the function
+# keeps it, -1 where it does not start or end on its side of 50%); the
+# charge of every supply; the integral of v(pin) * i(pin) at every input
+# pin; and every watched node at 90% and at 100% of the run.
 proc compare::transition_body {job} {
     variable drivers
     set vdd [dict get $job corner vdd]
@@ -429,9 +430,11 @@ proc compare::transition_body {job} {
                 lappend lines "let hb_delay$number = 0" "let hb_slew$number = 0"
             } else {
                 lassign [char::thresholds $vdd $out] first last
+                lassign [expr {$out eq "rise" ? {< >} : {> <}}] below above
                 lappend lines \
+                    "let hb_first$number = v($node)\[0\]" \
                     "let hb_final$number = v($node)\[length(time) - 1\]" \
-                    "if hb_final$number [expr {$out eq "rise" ? ">" : "<"}] $middle" \
+                    "if hb_first$number $below $middle & hb_final$number $above $middle" \
                     "  meas tran hb_delay$number trig v($source) val=$middle [dict get $point edge]=1 targ v($node) val=$middle $out=1" \
                     "  meas tran hb_slew$number trig v($node) val=[compare::number $first] $out=1 targ v($node) val=[compare::number $last] $out=1" \
                     "else" \
@@ -528,7 +531,10 @@ proc compare::static_job {bench} {
 # RESULTS
 # A point runs again with a finer step where a measured output edge spans
 # fewer than char::edge_steps steps, and longer where a watched node has not
-# settled, within the characteriser's limits on both.
+# settled, within the characteriser's limits on both. An output that has
+# settled without switching is an error, except in a bench whose drivers
+# may lose against the cell (contested), where it is recorded as stuck with
+# the level of every pin.
 proc compare::TransitionDone {job found} {
     variable results
     set vdd [dict get $job corner vdd]
@@ -545,11 +551,16 @@ proc compare::TransitionDone {job found} {
         set step [dict get $point step]
         set at 0
         set delays [dict create]
+        set stuck {}
         set short {}
         foreach {node tree} $measured {
             lassign [lrange $values $at [expr {$at + 1}]] delay slew
             incr at 2
             if {[output_edge $tree $point] eq "none"} {
+                continue
+            }
+            if {$delay == -1 && $slew == -1} {
+                lappend stuck $node
                 continue
             }
             if {$slew <= 0} {
@@ -571,18 +582,22 @@ proc compare::TransitionDone {job found} {
             incr at
         }
         set settled 1
-        set pins [dict create]
-        foreach input $inputs {
-            dict set pins [string tolower $input] [dict get [after $point] $input]
-        }
+        set levels [dict create]
         foreach node $watched {
             lassign [lrange $values $at [expr {$at + 1}]] late end
             incr at 2
             if {abs($end - $late) > $char::settle_share * $vdd} {
                 set settled 0
             }
-            if {[dict exists $pins $node] && abs($end - [dict get $pins $node] * $vdd) > 0.1 * $vdd} {
-                error "compare: $where point $index: pin [string toupper $node] ends at $end V"
+            foreach input $inputs {
+                if {$node eq [string tolower $input]} {
+                    dict set levels $input $end
+                }
+            }
+        }
+        dict for {input level} $levels {
+            if {abs($level - ![dict get [after $point] $input] * $vdd) < 0.1 * $vdd} {
+                error "compare: $where point $index: pin $input ends at the wrong rail, $level V"
             }
         }
 
@@ -603,8 +618,11 @@ proc compare::TransitionDone {job found} {
             lappend again $point
             continue
         }
-        dict set results([key $job]) points $index [dict create point $point delays $delays \
-            charges $charges flows $flows end [end_time $point]]
+        if {[llength $stuck] && ![dict exists $job contested]} {
+            error "compare: $where point $index: [join $stuck {, }] settled without switching"
+        }
+        dict set results([key $job]) points $index [dict create point $point delays $delays stuck $stuck \
+            charges $charges flows $flows levels $levels end [end_time $point]]
     }
     if {[llength $again]} {
         return [list [transition_job $job $again]]
@@ -787,10 +805,14 @@ proc compare::effect_benches {description corner netlists passed} {
             foreach input $inputs {
                 dict set drive $input [expr {$input in $statics_passed ? $kind : "ideal"}]
             }
-            lappend benches [dict create name "$name $related>$pin $kind x$copies" \
+            set bench [dict create name "$name $related>$pin $kind x$copies" \
                 corner $corner netlists $netlists inputs $inputs drive $drive \
                 instances [list [dict create cell $name description $description copies $copies loaded [list $pin]]] \
                 points $points arc $arc variant [list $kind $copies] passed $statics_passed]
+            if {$kind ne "ideal"} {
+                dict set bench contested 1
+            }
+            lappend benches $bench
         }
     }
     return $benches
@@ -827,17 +849,25 @@ proc compare::effect_rows {benches} {
                     error "compare: [key $candidate] has no result for point $index"
                 }
             }
-            set driven [dict get $results([key $bench]) points $index delays $node]
+            set result [dict get $results([key $bench]) points $index]
             set reference_result [dict get $results([key $ideal]) points $index]
             set delay [dict get $reference_result delays $node]
             set energy 0.0
+            set levels [dict create]
             foreach input [dict get $bench passed] {
                 set energy [expr {$energy + [dict get $reference_result flows $input]}]
+                dict set levels $input [dict get $result levels $input]
             }
-            lappend rows [dict create corner [dict get $bench corner name] related [dict get $arc related] \
+            if {$node in [dict get $result stuck]} {
+                set driven Inf
+            } else {
+                set driven [dict get $result delays $node]
+            }
+            lappend rows [dict create corner [dict get $bench corner name] corner_vdd [dict get $bench corner vdd] \
+                related [dict get $arc related] \
                 pin [dict get $arc pin] out [output_edge $tree $point] side [dict get $point side] \
                 slew [dict get $point slew] load [dict get $point load] copies $copies \
-                delay $delay driven $driven difference [expr {$driven - $delay}] energy $energy]
+                delay $delay driven $driven difference [expr {$driven - $delay}] energy $energy levels $levels]
         }
     }
     return $rows
@@ -1019,7 +1049,15 @@ proc compare::comparison_text {run figures} {
 }
 
 proc compare::effect_case {row} {
-    dict remove $row copies driven difference
+    dict remove $row copies driven difference levels
+}
+
+# Picoseconds of a difference, or "fails" where the output did not switch.
+proc compare::difference_text {row} {
+    if {[dict get $row driven] == Inf} {
+        return fails
+    }
+    format %+.1f [expr {[dict get $row difference] * 1e12}]
 }
 
 proc compare::effect_text {run rows corners} {
@@ -1028,26 +1066,58 @@ proc compare::effect_text {run rows corners} {
     variable effect_floor
     variable fanouts
     set most [lindex $fanouts end]
+
+    # VERDICT
     set worst [worst_effect $rows]
-    set limit [effect_limit [dict get $worst delay]]
-    set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
+    set limit [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]]
     set cells [expr {[dict get $worst copies] == 1 ? "one cell" : "[dict get $worst copies] cells"}]
     set where "[dict get $worst related] to [dict get $worst pin] [dict get $worst out] with [side_text [dict get $worst side]] at [dict get $worst corner], [dict get $worst slew] ns and [dict get $worst load] pF, with $cells on the inverter"
-    set figure "[format %+.1f [expr {[dict get $worst difference] * 1e12}]] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%)"
-    if {[absorbed [dict get $worst delay] [dict get $worst difference]]} {
-        set verdict "It is within the limit of [format %.1f [expr {$limit * 1e12}]] ps there, so the block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
+    if {[dict get $worst driven] == Inf} {
+        set failed 0
+        set held {}
+        foreach row $rows {
+            if {[dict get $row driven] != Inf} {
+                continue
+            }
+            incr failed
+            if {[llength $held]} {
+                continue
+            }
+            dict for {pin level} [dict get $row levels] {
+                if {min($level, [dict get $row corner_vdd] - $level) > 0.1 * [dict get $row corner_vdd]} {
+                    lappend held [format "%s at %.2f V" $pin $level]
+                }
+            }
+            if {[llength $held]} {
+                set worst $row
+            }
+        }
+        set cells [expr {[dict get $worst copies] == 1 ? "one cell" : "[dict get $worst copies] cells"}]
+        set where "[dict get $worst related] to [dict get $worst pin] [dict get $worst out] with [side_text [dict get $worst side]] at [dict get $worst corner], [dict get $worst slew] ns and [dict get $worst load] pF, with $cells on the inverter"
+        set verdict "In $failed of the cases the output does not reach its level before or after the edge (\"fails\" below), because the cells hold the static pin between the rails against the inverter"
+        if {[llength $held]} {
+            append verdict ", as in $where ([join $held {, }])"
+        }
+        append verdict ". The block cannot absorb this, and the passed inputs must be buffered inside the cell."
     } else {
-        set verdict "It is over the limit of [format %.1f [expr {$limit * 1e12}]] ps there, so the block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
+        set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
+        set figure "[difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%)"
+        if {[absorbed [dict get $worst delay] [dict get $worst difference]]} {
+            set verdict "The worst effect is $figure, on $where. It is within the limit of $limit ps there, so the block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
+        } else {
+            set verdict "The worst effect is $figure, on $where. It is over the limit of $limit ps there, so the block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
+        }
     }
     set lines [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
         "Both inputs of `$cell` feed pass-device diffusion. For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty, and the static side pin is driven either by an ideal DC source or by an extracted `hb_inv_1` whose input is held at the complement. The other output is unloaded. In the column for $most cells the inverter drives the static pin of $most copies of the cell, whose switching pins share one ramp, the most that a driver in the block carries. The source energy is what the static pin's ideal source delivers until every node has settled (the integral of V times i). The switching input is not measured this way, because its own driver already sees the pin capacitance that the Liberty gives for the state with the gate on." \
         "" \
-        "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation. The worst effect is $figure, on $where. $verdict"]
+        "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation. $verdict"]
 
+    # TABLES
     set many [dict create]
     foreach row $rows {
         if {[dict get $row copies] == $most} {
-            dict set many [effect_case $row] [dict get $row difference]
+            dict set many [effect_case $row] $row
         }
     }
     set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" \
@@ -1061,14 +1131,19 @@ proc compare::effect_text {run rows corners} {
             if {![dict exists $many [effect_case $row]]} {
                 error "compare: no $most-cell result beside [dict get $row related] to [dict get $row pin] at [dict get $row corner]"
             }
+            if {[dict get $row driven] == Inf} {
+                set driven fails
+                set percent ""
+            } else {
+                set driven [format %.1f [expr {[dict get $row driven] * 1e12}]]
+                set percent [format %+.1f [expr {100.0 * [dict get $row difference] / [dict get $row delay]}]]
+            }
             lappend table_rows [list "[dict get $row related] to [dict get $row pin]" [dict get $row out] \
                 [side_text [dict get $row side]] [dict get $row slew] [dict get $row load] \
-                [format %.1f [expr {[dict get $row delay] * 1e12}]] [format %.1f [expr {[dict get $row driven] * 1e12}]] \
-                [format %+.1f [expr {[dict get $row difference] * 1e12}]] \
-                [format %+.1f [expr {100.0 * [dict get $row difference] / [dict get $row delay]}]] \
-                [format %+.1f [expr {[dict get $many [effect_case $row]] * 1e12}]] [femto [dict get $row energy]]]
+                [format %.1f [expr {[dict get $row delay] * 1e12}]] $driven [difference_text $row] $percent \
+                [difference_text [dict get $many [effect_case $row]]] [femto [dict get $row energy]]]
         }
-        lappend lines "" "#### [corner_label $corner]" "" [table $header $table_rows]
+        lappend lines "" "### [corner_label $corner]" "" [table $header $table_rows]
     }
     join $lines \n
 }
@@ -1120,9 +1195,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set figures area $kit [compare::lef_size [compare::kit_file $compare::kit_lef] $kit]
             dict set figures devices $kit [compare::device_count [compare::kit_file $compare::kit_cdl] $kit]
         }
-        set passed [compare::passed_pins [dict get $netlists $cell] $cell]
+        set passed [compare::passed_pins [dict get $netlists $cell] $cell [dict get $description inputs]]
         foreach kit $compare::kit_cells {
-            if {[llength [compare::passed_pins [dict get $netlists $kit] $kit]]} {
+            if {[llength [compare::passed_pins [dict get $netlists $kit] $kit [dict get [compare::kit_description $kit] inputs]]]} {
                 error "compare: kit cell $kit has passed inputs, and the text says it has none"
             }
         }

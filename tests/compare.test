@@ -1,0 +1,498 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root scripts compare.tcl]
+source [file join $root scripts char liberty.tcl]
+
+set corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
+set typical [lindex $corners 0]
+set inverter [cell::read [file join $root cells hb_inv_1 hb_inv_1.tcl]]
+set typical_liberty [file join $root build lib huddle_booth_typ_1p20V_25C.lib]
+set probe_netlist [file join $root tests cases hb_probe.spice]
+set probe [dict create name hb_probe role logic inputs {A B} outputs Y probes {} precharge {} \
+    pins {A {direction input function {}} B {direction input function {}} Y {direction output function !A}}]
+
+# The cell whose delay is held to its own Liberty at one point.
+set liberty_cell hb_inv_1
+
+proc extracted {cell} {
+    set path [file join $::root build extracted $cell.spice]
+    if {![file isfile $path]} {
+        error "no $path: run make first"
+    }
+    return $path
+}
+
+proc netlists {args} {
+    set result [dict create]
+    foreach cell $args {
+        dict set result $cell [extracted $cell]
+    }
+    return $result
+}
+
+proc bench {name netlists inputs drive instances points} {
+    dict create name $name corner $::typical netlists $netlists inputs $inputs drive $drive \
+        instances $instances points $points
+}
+
+proc instance {cell description loaded {copies 1}} {
+    dict create cell $cell description $description copies $copies loaded $loaded
+}
+
+# Points of one input's rise and fall with the other inputs at the given
+# levels, numbered from zero.
+proc edges {input side slew loads} {
+    set points {}
+    set index 0
+    foreach load $loads {
+        foreach edge {rise fall} {
+            lappend points [compare::point $index $input $edge $side $slew $load]
+            incr index
+        }
+    }
+    return $points
+}
+
+proc result {bench index} {
+    dict get $compare::results([compare::key $bench]) points $index
+}
+
+# VIEWS
+set two_macros {VERSION 5.8 ;
+SITE CoreSite
+  CLASS CORE ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+MACRO hb_first
+  CLASS CORE ;
+  SIZE 1.44 BY 2.94 ;
+END hb_first
+MACRO hb_second
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 2.88 BY 2.94 ;
+END hb_second
+END LIBRARY
+}
+
+test compare-1.1 {the SIZE of the named macro is read, not the site's or another macro's} -body {
+    set path [makeFile $two_macros two.lef]
+    list [compare::lef_size $path hb_second] [compare::lef_size $path hb_first]
+} -result {{2.88 2.94} {1.44 2.94}}
+
+test compare-1.2 {a missing LEF fails} -body {
+    compare::lef_size [file join [temporaryDirectory] none.lef] hb_first
+} -returnCodes error -match glob -result {compare: no LEF *none.lef}
+
+test compare-1.3 {a garbled SIZE fails and names its line} -body {
+    compare::lef_size [makeFile [string map {{SIZE 2.88 BY 2.94 ;} {SIZE 2.88 BY ;}} $two_macros] garbled.lef] hb_second
+} -returnCodes error -match glob -result {compare: *garbled.lef line 13: SIZE of hb_second is not "SIZE width BY height ;": SIZE 2.88 BY ;}
+
+test compare-1.4 {a SIZE without its semicolon fails} -body {
+    compare::lef_size [makeFile [string map {{SIZE 1.44 BY 2.94 ;} {SIZE 1.44 BY 2.94}} $two_macros] open.lef] hb_first
+} -returnCodes error -match glob -result {compare: *open.lef line 8: SIZE of hb_first is not *}
+
+test compare-1.5 {a missing macro fails} -body {
+    compare::lef_size [makeFile $two_macros two.lef] hb_third
+} -returnCodes error -match glob -result {compare: *two.lef has no MACRO hb_third}
+
+test compare-1.6 {a macro without SIZE fails} -body {
+    compare::lef_size [makeFile [string map {{SIZE 1.44 BY 2.94 ;} {}} $two_macros] nosize.lef] hb_first
+} -returnCodes error -match glob -result {compare: *nosize.lef: MACRO hb_first has no SIZE}
+
+set two_subcircuits {.SUBCKT hb_small A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.68u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos
++ w=1.1u l=0.13u
+.ENDS
+.SUBCKT hb_large A B Y VDD VSS
+*.PININFO A:I B:I Y:O
+MN0 Y A n1 VSS sg13_lv_nmos w=0.68u l=0.13u
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.68u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.1u l=0.13u
+.ENDS
+}
+
+test compare-1.7 {devices are counted in the named subcircuit, continued lines once} -body {
+    set path [makeFile $two_subcircuits two.cdl]
+    list [compare::device_count $path hb_small] [compare::device_count $path hb_large]
+} -result {2 3}
+
+test compare-1.8 {our CDL and the kit's give the counts of their cells} -body {
+    list [compare::device_count [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] hb_xor_xnor2_1] \
+        [compare::device_count [compare::kit_file $compare::kit_cdl] sg13g2_xor2_1] \
+        [compare::device_count [compare::kit_file $compare::kit_cdl] sg13g2_buf_1]
+} -result {10 10 4}
+
+test compare-1.9 {a missing subcircuit fails} -body {
+    compare::device_count [makeFile $two_subcircuits two.cdl] hb_other
+} -returnCodes error -match glob -result {compare: *two.cdl has no complete subcircuit hb_other}
+
+test compare-1.10 {inputs on a drain or source are passed, gate inputs and outputs are not} -body {
+    set path [makeFile ".subckt hb_pass A B S Y VDD VSS\nX0 n1 S A VSS sg13_lv_nmos w=0.5u l=0.13u\nX1 B S n1 VDD sg13_lv_pmos w=0.5u l=0.13u\nX2 Y n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n" pass.spice]
+    compare::passed_pins $path hb_pass {A B S}
+} -result {A B}
+
+test compare-1.11 {the probe passes B only, and the kit's XOR passes nothing} -body {
+    list [compare::passed_pins $probe_netlist hb_probe {A B}] \
+        [compare::passed_pins [extracted sg13g2_xor2_1] sg13g2_xor2_1 {A B}]
+} -result {B {}}
+
+test compare-1.12 {an input that is not a port fails} -body {
+    compare::passed_pins $probe_netlist hb_probe {A C}
+} -returnCodes error -match glob -result {compare: input C of hb_probe is not a port in *hb_probe.spice}
+
+# PICKS
+test compare-2.1 {the largest and the mean are the same in either order} -body {
+    list [compare::largest {1.0 3.0 2.0}] [compare::largest {2.0 3.0 1.0}] \
+        [compare::mean {1.0 2.0 6.0}] [compare::mean {6.0 2.0 1.0}]
+} -result {3.0 3.0 3.0 3.0}
+
+test compare-2.2 {nothing to average or pick fails} -body {
+    list [catch {compare::mean {}} first] $first [catch {compare::largest {}} second] $second
+} -result {1 {compare: no values to average} 1 {compare: no values to pick from}}
+
+test compare-2.3 {the summary picks the largest energy and the worst delay in either order} -body {
+    set figures [dict create energies {10e-15 30e-15} flows {-2e-15 5e-15} delays {200e-12 100e-12}]
+    set reversed [dict map {key values} $figures {lreverse $values}]
+    lmap summary [list [compare::summary $figures] [compare::summary $reversed]] {
+        list [dict get $summary energy_largest] [dict get $summary flow_largest] \
+            [dict get $summary delay_worst] [format %.3g [dict get $summary delay_mean]]
+    }
+} -result {{30e-15 5e-15 200e-12 1.5e-10} {30e-15 5e-15 200e-12 1.5e-10}}
+
+# The first row is further past its limit of 5 ps than the second is past
+# its limit of 50 ps, though its difference is smaller.
+test compare-2.4 {the worst effect is the largest share of its limit, in either order} -body {
+    set rows [list [dict create name near delay 100e-12 difference 6e-12] \
+        [dict create name far delay 1000e-12 difference 40e-12]]
+    list [dict get [compare::worst_effect $rows] name] [dict get [compare::worst_effect [lreverse $rows]] name]
+} -result {near near}
+
+test compare-2.5 {an output that fails is worse than any delay, in either order} -body {
+    set rows [list [dict create name slow delay 100e-12 difference 90e-12] \
+        [dict create name stuck delay 100e-12 difference Inf]]
+    list [dict get [compare::worst_effect $rows] name] [dict get [compare::worst_effect [lreverse $rows]] name]
+} -result {stuck stuck}
+
+test compare-2.6 {a tie goes to the first row} -body {
+    set rows [list [dict create name one delay 100e-12 difference 4e-12] \
+        [dict create name two delay 100e-12 difference 4e-12]]
+    list [dict get [compare::worst_effect $rows] name] [dict get [compare::worst_effect [lreverse $rows]] name]
+} -result {one two}
+
+test compare-2.7 {no rows to judge fails} -body {
+    compare::worst_effect {}
+} -returnCodes error -result {compare: no driver effect to judge}
+
+# LIMITS
+test compare-3.1 {at 100 ps the limit is 5 ps} -body {
+    list [compare::absorbed 100e-12 4.99e-12] [compare::absorbed 100e-12 5.01e-12]
+} -result {1 0}
+
+test compare-3.2 {at 20 ps the limit is 2 ps} -body {
+    list [compare::absorbed 20e-12 1.99e-12] [compare::absorbed 20e-12 2.01e-12]
+} -result {1 0}
+
+test compare-3.3 {a driver that speeds the arc up is absorbed} -body {
+    compare::absorbed 100e-12 -30e-12
+} -result 1
+
+proc effect_row {copies difference {levels {B 0.0}}} {
+    set driven [expr {$difference == Inf ? Inf : 100e-12 + $difference}]
+    dict create corner tt corner_vdd 1.2 related A pin Z out rise side {B 0} slew 0.0966 load 0.0234 \
+        copies $copies delay 100e-12 driven $driven difference $difference energy 1e-15 levels $levels
+}
+
+set run {command {tclsh scripts/compare.tcl} commit abc1234}
+
+test compare-3.4 {just inside the limit the text says the block can absorb it} -body {
+    set text [compare::effect_text $run [list [effect_row 1 4.99e-12] [effect_row 4 4.9e-12]] [list $typical]]
+    list [string match "*so the block can absorb the driver effect*" $text] [string match "*cannot*" $text] \
+        [string match {*| A to Z | rise | B = 0 | 0.0966 | 0.0234 | 100.0 | 105.0 | +5.0 | +5.0 | +4.9 | 1.0 |*} $text]
+} -result {1 0 1}
+
+test compare-3.5 {just past the limit the text says the block cannot absorb it} -body {
+    set text [compare::effect_text $run [list [effect_row 1 4.9e-12] [effect_row 4 5.01e-12]] [list $typical]]
+    list [string match "*so the block cannot absorb the driver effect, and the passed inputs must be buffered*" $text] \
+        [string match "*+5.0 ps on 100.0 ps (+5.0%)*with 4 cells on the inverter*" $text]
+} -result {1 1}
+
+test compare-3.6 {an output that fails is reported with the level its pin is held at} -body {
+    set text [compare::effect_text $run [list [effect_row 1 4.9e-12] [effect_row 4 Inf {B 0.377}]] [list $typical]]
+    list [string match "*In 1 of the cases*(B at 0.38 V). The block cannot absorb this*" $text] \
+        [string match {*| 104.9 | +4.9 | +4.9 | fails | 1.0 |*} $text]
+} -result {1 1}
+
+test compare-3.7 {a one-cell row with no four-cell row beside it fails} -body {
+    compare::effect_text $run [list [effect_row 1 4.9e-12]] [list $typical]
+} -returnCodes error -result {compare: no 4-cell result beside A to Z at tt}
+
+# ENERGY BY HAND
+# 0.36 pJ drawn; 50 pW for 1 ns and 100 pW for 9 ns are 0.95 aJ.
+test compare-4.1 {the energy is the charge of every supply at VDD less the static power} -body {
+    format %.7e [compare::transition_energy 1.2 {-0.2e-12 -0.1e-12} 50e-12 100e-12 1e-9 10e-9]
+} -result 3.5999905e-13
+
+test compare-4.2 {the static power before and after the edge is not swapped} -body {
+    format %.3e [compare::transition_energy 1.2 {0 0} 100e-12 50e-12 1e-9 10e-9]
+} -result -5.500e-19
+
+test compare-4.3 {states are numbered with the first input as the most significant bit} -body {
+    list [compare::state_code {A B} {A 1 B 0}] [compare::state_code {A B} {B 1 A 0}]
+} -result {2 1}
+
+# BENCHES AND DECKS
+test compare-5.1 {every single-input transition from every state, once each} -body {
+    set points [compare::transitions {A B} 0.0966 {0.0234}]
+    set seen [lmap point $points {list [compare::before $point] [dict get $point input]}]
+    list [llength $points] [llength [lsort -unique $seen]] [dict get [lindex $points 3] edge] [dict get [lindex $points 3] side]
+} -result {8 8 fall {A 0}}
+
+test compare-5.2 {an inverting driver takes the complement of the logic level} -body {
+    compare::source_levels [dict create drive {A inverter B ideal C buffer}] {A 1 B 1 C 0}
+} -result {A 0 B 1 C 0}
+
+test compare-5.3 {a missing netlist fails} -body {
+    compare::transition_job [bench missing [dict create hb_inv_1 [file join [temporaryDirectory] none.spice]] \
+        A {A ideal} [list [instance hb_inv_1 $inverter Y]] [edges A {} 0.0966 0.0234]] \
+        [edges A {} 0.0966 0.0234]
+} -returnCodes error -match glob -result {compare: no extracted netlist *none.spice}
+
+test compare-5.4 {a switching input on an inverting driver is refused} -body {
+    compare::transition_job [bench refused [netlists hb_inv_1] A {A inverter} \
+        [list [instance hb_inv_1 $inverter Y]] {}] [edges A {} 0.0966 0.0234]
+} -returnCodes error -result {compare: switching input A of refused has an inverting driver}
+
+proc reader_job {} {
+    global inverter
+    compare::transition_job [bench reader [netlists hb_inv_1 sg13g2_buf_1] A {A buffer} \
+        [list [instance hb_inv_1 $inverter Y]] {}] [edges A {} 0.0966 0.0234]
+}
+
+# Fields: delay and slew of Y, the buffer's and the cell's charge, the flow
+# into A, then A, the buffer's output and Y at 90% and 100% of the run.
+set reader_output {
+Note: No compatibility mode selected!
+Circuit: * transitions of reader at tt
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+HB transition 0 1.1E-10 9E-11 -2E-14 -3E-14 1E-15 1.2 1.2 1.2 1.2 0 0
+HB transition 1 1.2E-10 9E-11 -2E-14 -3E-14 -1E-15 0 0 0 0 1.2 1.2
+Note: Simulation executed from .control section 
+}
+
+test compare-5.5 {routine output reads} -body {
+    set job [reader_job]
+    dict keys [char::read_output $reader_output [dict get $job kind] [dict get $job fields] [dict get $job indices]]
+} -result {0 1}
+
+test compare-5.6 {an unparsed ngspice line fails} -body {
+    set job [reader_job]
+    char::read_output "$reader_output\nWarning: vmeter_a: no DC value, transient time 0 value used\n" \
+        [dict get $job kind] [dict get $job fields] [dict get $job indices]
+} -returnCodes error -match glob -result {char: ngspice line *: Warning: vmeter_a*}
+
+test compare-5.7 {a result line with a field missing fails} -body {
+    set job [reader_job]
+    char::read_output [string map {{1.2E-10 9E-11} {1.2E-10}} $reader_output] \
+        [dict get $job kind] [dict get $job fields] [dict get $job indices]
+} -returnCodes error -match glob -result {char: unreadable result line *: HB transition 1 *}
+
+proc done {job values} {
+    array unset compare::results
+    set compare::results([compare::key $job]) [dict create points {}]
+    compare::TransitionDone $job $values
+}
+
+# The run's step is 16.1 ps, so ten steps are 161 ps of output slew.
+test compare-5.8 {an output edge of exactly ten steps is kept, one just under runs again finer} -body {
+    set job [reader_job]
+    set kept [done $job {0 {1.1e-10 1.61e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0 0} 1 {1.2e-10 1.61e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}]
+    set again [done $job {0 {1.1e-10 1.6e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0 0} 1 {1.2e-10 1.61e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}]
+    set point [lindex [dict get [lindex $again 0] points] 0]
+    list [llength $kept] [llength [dict get [lindex $again 0] points]] [dict get $point pass] \
+        [format %.4g [expr {[dict get $point step] * 1e12}]]
+} -result {0 1 2 12.8}
+
+test compare-5.9 {an output edge still under ten steps after five runs fails} -body {
+    set job [reader_job]
+    dict set job points [lmap point [dict get $job points] {dict set point pass 5}]
+    done $job {0 {1.1e-10 1.6e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0 0} 1 {1.2e-10 1.61e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}
+} -returnCodes error -result {compare: transitions of reader at tt point 0: output edge of 1.6e-10 s still under 10 steps after 5 runs}
+
+# At 1.2 V the settling allowance is 1.2 mV.
+test compare-5.10 {an output that moves 1.1 mV is settled, 1.3 mV runs again longer} -body {
+    set job [reader_job]
+    set kept [done $job {0 {1.1e-10 1.7e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0.0011 0} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}]
+    set again [done $job {0 {1.1e-10 1.7e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0.0013 0} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}]
+    set point [lindex [dict get [lindex $again 0] points] 0]
+    list [llength $kept] [dict get $point settle] [expr {[compare::end_time $point] > 19e-9}]
+} -result {0 2 1}
+
+test compare-5.11 {an output that has not settled after three runs fails} -body {
+    set job [reader_job]
+    dict set job points [lmap point [dict get $job points] {dict set point settle 3}]
+    done $job {0 {1.1e-10 1.7e-10 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 0.0013 0} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}
+} -returnCodes error -result {compare: transitions of reader at tt point 0: not settled after 3 runs}
+
+test compare-5.12 {an output that settles without switching fails, unless drivers are contested} -body {
+    set job [reader_job]
+    set values {0 {-1 -1 -2e-14 -3e-14 1e-15 1.2 1.2 1.2 1.2 1.2 1.2} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}
+    set refused [catch {done $job $values} message]
+    done [dict replace $job contested 1] $values
+    list $refused $message [dict get [result $job 0] stuck]
+} -result {1 {compare: transitions of reader at tt point 0: c1_1_y settled without switching} c1_1_y}
+
+test compare-5.13 {a pin that ends at the wrong rail fails} -body {
+    done [reader_job] {0 {1.1e-10 1.7e-10 -2e-14 -3e-14 1e-15 1.2 0.01 1.2 1.2 0 0} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}
+} -returnCodes error -result {compare: transitions of reader at tt point 0: pin A ends at the wrong rail, 0.01 V}
+
+# DOCUMENT SECTION
+set hand "# Cells\n\nHand text.\n\n$compare::section_start\nold figures\n$compare::section_end\n\nMore hand text.\n"
+
+test compare-5.14 {only the text between the markers is replaced} -body {
+    set text [compare::replace_section $hand "new figures"]
+    list [string map [list "new figures" "old figures"] $text] [string first "old figures" $text]
+} -result [list $hand -1]
+
+test compare-5.15 {a missing, doubled or reversed marker fails} -body {
+    list [catch {compare::replace_section [string map [list $compare::section_end ""] $hand] x} first] $first \
+        [catch {compare::replace_section "$hand$compare::section_start\n" x} second] $second \
+        [catch {compare::replace_section "$compare::section_end\n$compare::section_start\n" x} third] $third
+} -result {1 {compare: the driver-effect markers are missing} 1 {compare: a driver-effect marker is given twice} 1 {compare: the driver-effect markers are out of order}}
+
+# SIMULATION
+# These run ngspice on the netlists that signoff extract writes, so make
+# must have been run first.
+
+# A harness delay against the Liberty at 0.0966 ns and 23.4 fF, the slowest
+# side state for each output edge. On hb_inv_1 the two edges differ by 7%
+# there, so 2% catches a swapped edge as well as a factor of 2.
+test compare-6.1 "the delay of $liberty_cell from an ideal source agrees with its Liberty" -body {
+    if {![file isfile $typical_liberty]} {
+        error "no $typical_liberty: run make first"
+    }
+    set description [cell::read [file join $root cells $liberty_cell $liberty_cell.tcl]]
+    set arc [lindex [cell::arcs $description] 0]
+    set related [dict get $arc related]
+    set output [dict get $arc pin]
+    set points {}
+    foreach case [dict get $arc cases] {
+        lappend points [compare::point [llength $points] $related [dict get $case edge] [dict get $case side] 0.0966 0.0234]
+    }
+    set drive [dict create]
+    foreach input [dict get $description inputs] {
+        dict set drive $input ideal
+    }
+    set bench [bench liberty [netlists $liberty_cell] [dict get $description inputs] $drive \
+        [list [instance $liberty_cell $description $output]] $points]
+    compare::run [list $bench] {} 3 [file join [temporaryDirectory] liberty]
+
+    set liberty [liberty::read $typical_liberty]
+    set timing {}
+    foreach group [dict get $liberty cells $liberty_cell pins $output timing] {
+        if {[dict get $group related_pin] eq $related} {
+            set timing $group
+        }
+    }
+    set verdicts {}
+    foreach out {rise fall} {
+        set slowest 0
+        foreach point $points case [dict get $arc cases] {
+            if {[dict get $case out] eq $out} {
+                set delay [dict get [result $bench [dict get $point index]] delays c1_1_[string tolower $output]]
+                set slowest [expr {max($slowest, $delay)}]
+            }
+        }
+        set table [dict get $timing cell_$out]
+        set row [lsearch -exact [dict get $table index_1] 0.0966]
+        set column [lsearch -exact [dict get $table index_2] 0.0234]
+        set expected [expr {[lindex [dict get $table values] $row $column] * 1e-9}]
+        lappend verdicts [expr {abs($slowest - $expected) <= 0.02 * $expected}]
+    }
+    set verdicts
+} -result {1 1}
+
+# E(0.3 pF) - E(0.001 pF) is 0.299 pF * VDD^2 = 430.6 fJ where the output
+# rises, and close to nothing where it falls.
+test compare-6.2 {a load's energy against a hand calculation, on both edges} -body {
+    set bench [bench energy [netlists hb_inv_1 sg13g2_buf_1] A {A buffer} \
+        [list [instance hb_inv_1 $inverter Y]] [edges A {} 0.0966 {0.3 0.001}]]
+    compare::run [list $bench] [list $bench] 3 [file join [temporaryDirectory] energy]
+    set heavy [dict get [compare::transition_figures $bench 0.3] energies]
+    set light [dict get [compare::transition_figures $bench 0.001] energies]
+    set hand [expr {0.299e-12 * 1.2 * 1.2}]
+    set rising [expr {[lindex $heavy 1] - [lindex $light 1]}]
+    set falling [expr {[lindex $heavy 0] - [lindex $light 0]}]
+    list [expr {abs($rising - $hand) <= 0.1 * $hand}] [expr {abs($falling) <= 0.1 * $hand}]
+} -result {1 1}
+
+# 100 fF more on A takes half of C * VDD^2, 72 fJ, from the buffer as A
+# rises and gives it back as A falls.
+test compare-6.3 {the energy through a pin against a hand calculation, on both edges} -body {
+    set plain [bench plain [netlists hb_inv_1 sg13g2_buf_1] A {A buffer} \
+        [list [instance hb_inv_1 $inverter Y]] [edges A {} 0.0966 0.0234]]
+    set loaded [bench loaded [dict merge [netlists hb_inv_1 sg13g2_buf_1] [list hb_probe $probe_netlist]] {A B} \
+        {A buffer B ideal} [list [instance hb_probe $probe Y]] [edges A {B 0} 0.0966 0.0234]]
+    compare::run [list $plain $loaded] {} 3 [file join [temporaryDirectory] flow]
+    set hand [expr {0.5 * 0.1e-12 * 1.2 * 1.2}]
+    set verdicts {}
+    foreach index {0 1} sign {1 -1} {
+        set extra [expr {[dict get [result $loaded $index] flows A] - [dict get [result $plain $index] flows A]}]
+        lappend verdicts [expr {abs($extra - $sign * $hand) <= 0.1 * $hand}]
+    }
+    set verdicts
+} -result {1 1}
+
+# With B held high, 20 fF from B to Y takes C * VDD^2, 28.8 fJ, from B's
+# source as Y falls and gives it back as Y rises; with B held low the source
+# delivers nothing.
+test compare-6.4 {the energy of a static passed input's source against a hand calculation} -body {
+    set benches [compare::effect_benches $probe $typical \
+        [dict merge [netlists hb_inv_1] [list hb_probe $probe_netlist]] {B}]
+    set ideal [lindex $benches 0]
+    set points {}
+    foreach point [dict get $ideal points] {
+        if {[dict get $point slew] == 0.0966} {
+            lappend points $point
+        }
+    }
+    dict set ideal points $points
+    compare::run [list $ideal] {} 3 [file join [temporaryDirectory] source]
+    set hand [expr {20e-15 * 1.2 * 1.2}]
+    set verdicts [list [dict get $ideal variant]]
+    foreach point [dict get $ideal points] {
+        set energy [dict get [result $ideal [dict get $point index]] flows B]
+        set expected [expr {[dict get $point side B] ? ([dict get $point edge] eq "rise" ? $hand : -$hand) : 0.0}]
+        lappend verdicts [list [dict get $point side] [dict get $point edge] [expr {abs($energy - $expected) <= 0.1 * $hand}]]
+    }
+    set verdicts
+} -result {{ideal 1} {{B 0} rise 1} {{B 0} fall 1} {{B 1} rise 1} {{B 1} fall 1}}
+
+# A deck written by hand at a 1 ps step, apart from the bench: the delay
+# from the buffer's input and the energy of both supplies.
+test compare-6.5 {the buffered delay and energy against a second simulation} -body {
+    set bench [bench buffered [netlists hb_inv_1 sg13g2_buf_1] A {A buffer} \
+        [list [instance hb_inv_1 $inverter Y]] [edges A {} 0.0966 0.0234]]
+    compare::run [list $bench] [list $bench] 3 [file join [temporaryDirectory] buffered]
+    set figures [compare::transition_figures $bench 0.0234]
+
+    set deck [string map [list MODELS [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        BUFFER [extracted sg13g2_buf_1] INVERTER [extracted hb_inv_1]] \
+        [read_bytes [file join $root tests cases buffered_inverter.sp]]]
+    set folder [file join [temporaryDirectory] hand]
+    file mkdir $folder
+    char::write_file [file join $folder .spiceinit] [char::spiceinit]
+    char::write_file [file join $folder hand.sp] $deck
+    set output [exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b hand.sp 2>&1} sh $folder]
+    if {![regexp -line {^POINT (\S+) (\S+)$} $output -> delay drawn]} {
+        error "no POINT line in the hand deck's output:\n$output"
+    }
+    list [char::agrees $delay [lindex [dict get $figures delays] 0]] \
+        [expr {abs([lindex [dict get $figures energies] 0] - $drawn) <= 0.02 * $drawn}]
+} -result {1 1}
+
+foreach folder {liberty energy flow source buffered hand} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
+cleanupTests
