@@ -13,7 +13,7 @@ namespace eval compare {
 
     # DRIVER EFFECT
     variable effect_points {{0.0186 0.001} {0.0966 0.0234} {0.3294 0.0648}}   ;# ns, pF
-    variable fanouts {1 4}
+    variable fanouts {1 2 3 4}
     variable effect_share 0.05
     variable effect_floor 2e-12           ;# s
 
@@ -896,9 +896,15 @@ proc compare::revision {generated} {
     if {[catch {exec git rev-parse --short HEAD} commit]} {
         error "compare: no git commit: $commit"
     }
+    if {[catch {exec git rev-parse --show-toplevel} top]} {
+        error "compare: no git work tree: $top"
+    }
     set pathspec [list .]
     foreach path $generated {
-        lappend pathspec ":(exclude)$path"
+        set path [file normalize $path]
+        if {[string first [file normalize $top]/ $path] == 0} {
+            lappend pathspec ":(exclude)$path"
+        }
     }
     if {[catch {exec git status --porcelain -- {*}$pathspec} changes]} {
         error "compare: git status failed: $changes"
@@ -989,7 +995,7 @@ proc compare::comparison_text {run figures} {
     }
     lappend rows [list "both kit cells" "" "" [format %.2f $pair] [format %.2f [expr {$our_area / $pair}]]]
     lappend lines [table {cell "width (um)" "height (um)" "area (um²)" "ours over it"} $rows] "" \
-        "Widths and heights are the SIZE lines of `lef/$cell.lef` and of the kit's `sg13g2_stdcell.lef`. Our row is 2.94 um high and the kit's 3.78 um." \
+        "Widths and heights are the SIZE lines of `lef/$cell.lef` and of the kit's `sg13g2_stdcell.lef`." \
         "" "## Transistor count" ""
 
     # DEVICES
@@ -1010,7 +1016,7 @@ proc compare::comparison_text {run figures} {
         "- Every single-input transition from every input state runs, eight for two inputs, at every corner." \
         "- The energy of a transition is what every supply (both buffers and the cell) delivers until every node has settled, less the static power of the input states before and after the edge. The ideal ramps at the buffer inputs are not counted, because every bench has the same buffers." \
         "- \"Through the pins\" is the integral of v(pin) times i(pin), summed over both pins. Both pins of our cell feed pass-device diffusion, so this is energy that the buffers deliver into the cell's internal nodes. The kit cells' pins feed gates only, so for them it is the energy of the gate charge, which a falling pin gives back, and its mean is close to zero." \
-        "- The delay runs from the buffer's input at 50% to the output at 50%, so it holds the buffer's own delay, which is alike for every cell. Worst and mean are over every transition that switches a loaded output."]
+        "- The delay runs from the buffer's input at 50% to the output at 50%, so it holds the buffer's own delay, which is alike for every cell. Worst and mean are over every transition that switches a loaded output."
 
     # BENCH TABLES
     set header {cell corner "energy, mean (fJ)" "energy, largest (fJ)" "through the pins, mean (fJ)" "through the pins, largest (fJ)" "delay, worst (ps)" "delay, mean (ps)"}
@@ -1041,8 +1047,18 @@ proc compare::comparison_text {run figures} {
     set energy_ratio [expr {[dict get $ours energy_mean] / [dict get $kits energy_mean]}]
     set delay_ratio [expr {[dict get $ours delay_worst] / [dict get $kits delay_worst]}]
     set share [expr {100.0 * [dict get $ours flow_mean] / [dict get $ours energy_mean]}]
+    set furthest ""
+    foreach corner [dict get $figures corners] {
+        set name [dict get $corner name]
+        set ratio [expr {[dict get $our_entry summaries $name $load delay_worst] / [dict get $kit_entry summaries $name $load delay_worst]}]
+        if {$furthest eq "" || $ratio > $furthest_ratio} {
+            set furthest $name
+            set furthest_ratio $ratio
+        }
+    }
     lappend lines "" "## What the figures mean" "" \
         "- With both outputs loaded at $typical and [format %g [expr {$load * 1e3}]] fF, our cell takes [format %.2f $energy_ratio] times the mean energy of the two kit cells together, and its worst delay is [format %.2f $delay_ratio] times theirs. Of our mean energy, [format %.0f $share]% enters through the pins, drawn from the buffers' supplies and not from the cell's." \
+        "- Our worst delay is furthest from the kit's at $furthest, [format %.1f $furthest_ratio] times theirs with both outputs loaded." \
         "- The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. It leaves out what a real driver's resistance adds to an arc that charges a node through a passed input, and the energy that enters through the pins. Both are in the figures above, which is why they are taken from the buffer's input and summed over every supply. `doc/cells.md` gives the delay part per arc." \
         ""
     join $lines \n
@@ -1060,6 +1076,14 @@ proc compare::difference_text {row} {
     format %+.1f [expr {[dict get $row difference] * 1e12}]
 }
 
+proc compare::cell_count {copies} {
+    expr {$copies == 1 ? "one cell" : "$copies cells"}
+}
+
+proc compare::effect_where {row} {
+    return "[dict get $row related] to [dict get $row pin] [dict get $row out] with [side_text [dict get $row side]] at [dict get $row corner], [dict get $row slew] ns and [dict get $row load] pF, with [cell_count [dict get $row copies]] on the inverter"
+}
+
 proc compare::effect_text {run rows corners} {
     variable cell
     variable effect_share
@@ -1068,19 +1092,32 @@ proc compare::effect_text {run rows corners} {
     set most [lindex $fanouts end]
 
     # VERDICT
+    # The worst case over every number of cells decides; the worst with one
+    # cell is quoted as well, since a failure with more cells gives no delay.
     set worst [worst_effect $rows]
-    set limit [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]]
-    set cells [expr {[dict get $worst copies] == 1 ? "one cell" : "[dict get $worst copies] cells"}]
-    set where "[dict get $worst related] to [dict get $worst pin] [dict get $worst out] with [side_text [dict get $worst side]] at [dict get $worst corner], [dict get $worst slew] ns and [dict get $worst load] pF, with $cells on the inverter"
+    set single [worst_effect [lmap row $rows {
+        if {[dict get $row copies] != [lindex $fanouts 0]} continue
+        set row
+    }]]
+    set sentences {}
     if {[dict get $worst driven] == Inf} {
-        set failed 0
+        set counts {}
+        foreach copies $fanouts {
+            set failed 0
+            set total 0
+            foreach row $rows {
+                if {[dict get $row copies] == $copies} {
+                    incr total
+                    incr failed [expr {[dict get $row driven] == Inf}]
+                }
+            }
+            if {$failed} {
+                lappend counts "$failed of the $total cases with [cell_count $copies] on the inverter"
+            }
+        }
         set held {}
         foreach row $rows {
             if {[dict get $row driven] != Inf} {
-                continue
-            }
-            incr failed
-            if {[llength $held]} {
                 continue
             }
             dict for {pin level} [dict get $row levels] {
@@ -1089,47 +1126,51 @@ proc compare::effect_text {run rows corners} {
                 }
             }
             if {[llength $held]} {
-                set worst $row
+                set example $row
+                break
             }
         }
-        set cells [expr {[dict get $worst copies] == 1 ? "one cell" : "[dict get $worst copies] cells"}]
-        set where "[dict get $worst related] to [dict get $worst pin] [dict get $worst out] with [side_text [dict get $worst side]] at [dict get $worst corner], [dict get $worst slew] ns and [dict get $worst load] pF, with $cells on the inverter"
-        set verdict "In $failed of the cases the output does not reach its level before or after the edge (\"fails\" below), because the cells hold the static pin between the rails against the inverter"
+        set sentence "The output does not reach its level before or after the edge (\"fails\" below) in [join $counts { and in }], because the cells hold the static pin between the rails against the inverter"
         if {[llength $held]} {
-            append verdict ", as in $where ([join $held {, }])"
+            append sentence ", as in [effect_where $example] ([join $held {, }])"
         }
-        append verdict ". The block cannot absorb this, and the passed inputs must be buffered inside the cell."
-    } else {
-        set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
-        set figure "[difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%)"
-        if {[absorbed [dict get $worst delay] [dict get $worst difference]]} {
-            set verdict "The worst effect is $figure, on $where. It is within the limit of $limit ps there, so the block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
-        } else {
-            set verdict "The worst effect is $figure, on $where. It is over the limit of $limit ps there, so the block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
-        }
+        lappend sentences "$sentence."
     }
+    if {[dict get $single driven] != Inf} {
+        set percent [expr {100.0 * [dict get $single difference] / [dict get $single delay]}]
+        lappend sentences "With [cell_count [dict get $single copies]] on the inverter the worst effect is [difference_text $single] ps on [format %.1f [expr {[dict get $single delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $single], against a limit of [format %.1f [expr {[effect_limit [dict get $single delay]] * 1e12}]] ps there."
+    }
+    if {[dict get $worst driven] != Inf && $worst ne $single} {
+        set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
+        lappend sentences "With [cell_count [dict get $worst copies]] on the inverter it is [difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $worst], against a limit of [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]] ps."
+    }
+    if {[dict get $worst driven] == Inf || ![absorbed [dict get $worst delay] [dict get $worst difference]]} {
+        lappend sentences "The block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
+    } else {
+        lappend sentences "The block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
+    }
+    set verdict [join $sentences " "]
     set lines [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
-        "Both inputs of `$cell` feed pass-device diffusion. For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty, and the static side pin is driven either by an ideal DC source or by an extracted `hb_inv_1` whose input is held at the complement. The other output is unloaded. In the column for $most cells the inverter drives the static pin of $most copies of the cell, whose switching pins share one ramp, the most that a driver in the block carries. The source energy is what the static pin's ideal source delivers until every node has settled (the integral of V times i). The switching input is not measured this way, because its own driver already sees the pin capacitance that the Liberty gives for the state with the gate on." \
+        "Both inputs of `$cell` feed pass-device diffusion. For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty, and the static side pin is driven either by an ideal DC source or by an extracted `hb_inv_1` whose input is held at the complement. The other output is unloaded. In the columns for more cells the inverter drives the static pin of that many copies of the cell, whose switching pins share one ramp, up to the $most inputs that a driver in the block carries. The source energy is what the static pin's ideal source delivers until every node has settled (the integral of V times i). The switching input is not measured this way, because its own driver already sees the pin capacitance that the Liberty gives for the state with the gate on." \
         "" \
         "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation. $verdict"]
 
     # TABLES
+    set others [lrange $fanouts 1 end]
     set many [dict create]
     foreach row $rows {
-        if {[dict get $row copies] == $most} {
-            dict set many [effect_case $row] $row
-        }
+        dict set many [dict get $row copies] [effect_case $row] $row
     }
-    set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" \
-        "difference (%)" "$most cells, difference (ps)" "source energy (fJ)"]
+    set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" "difference (%)"]
+    foreach copies $others {
+        lappend header "[cell_count $copies], difference (ps)"
+    }
+    lappend header "source energy (fJ)"
     foreach corner $corners {
         set table_rows {}
         foreach row $rows {
-            if {[dict get $row corner] ne [dict get $corner name] || [dict get $row copies] != 1} {
+            if {[dict get $row corner] ne [dict get $corner name] || [dict get $row copies] != [lindex $fanouts 0]} {
                 continue
-            }
-            if {![dict exists $many [effect_case $row]]} {
-                error "compare: no $most-cell result beside [dict get $row related] to [dict get $row pin] at [dict get $row corner]"
             }
             if {[dict get $row driven] == Inf} {
                 set driven fails
@@ -1138,10 +1179,16 @@ proc compare::effect_text {run rows corners} {
                 set driven [format %.1f [expr {[dict get $row driven] * 1e12}]]
                 set percent [format %+.1f [expr {100.0 * [dict get $row difference] / [dict get $row delay]}]]
             }
-            lappend table_rows [list "[dict get $row related] to [dict get $row pin]" [dict get $row out] \
+            set line [list "[dict get $row related] to [dict get $row pin]" [dict get $row out] \
                 [side_text [dict get $row side]] [dict get $row slew] [dict get $row load] \
-                [format %.1f [expr {[dict get $row delay] * 1e12}]] $driven [difference_text $row] $percent \
-                [difference_text [dict get $many [effect_case $row]]] [femto [dict get $row energy]]]
+                [format %.1f [expr {[dict get $row delay] * 1e12}]] $driven [difference_text $row] $percent]
+            foreach copies $others {
+                if {![dict exists $many $copies [effect_case $row]]} {
+                    error "compare: no [cell_count $copies] result beside [dict get $row related] to [dict get $row pin] at [dict get $row corner]"
+                }
+                lappend line [difference_text [dict get $many $copies [effect_case $row]]]
+            }
+            lappend table_rows [list {*}$line [femto [dict get $row energy]]]
         }
         lappend lines "" "### [corner_label $corner]" "" [table $header $table_rows]
     }

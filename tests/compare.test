@@ -203,29 +203,38 @@ proc effect_row {copies difference {levels {B 0.0}}} {
         copies $copies delay 100e-12 driven $driven difference $difference energy 1e-15 levels $levels
 }
 
+# One row for each number of cells on the inverter, from copies -> difference.
+proc effect_rows {differences} {
+    set rows {}
+    dict for {copies difference} $differences {
+        lappend rows [effect_row $copies $difference [expr {$difference == Inf ? {B 0.377} : {B 0.0}}]]
+    }
+    return $rows
+}
+
 set run {command {tclsh scripts/compare.tcl} commit abc1234}
 
 test compare-3.4 {just inside the limit the text says the block can absorb it} -body {
-    set text [compare::effect_text $run [list [effect_row 1 4.99e-12] [effect_row 4 4.9e-12]] [list $typical]]
-    list [string match "*so the block can absorb the driver effect*" $text] [string match "*cannot*" $text] \
-        [string match {*| A to Z | rise | B = 0 | 0.0966 | 0.0234 | 100.0 | 105.0 | +5.0 | +5.0 | +4.9 | 1.0 |*} $text]
+    set text [compare::effect_text $run [effect_rows {1 4.99e-12 2 4.9e-12 3 4.9e-12 4 4.9e-12}] [list $typical]]
+    list [string match "*With one cell on the inverter the worst effect is +5.0 ps on 100.0 ps (+5.0%)*against a limit of 5.0 ps there. The block can absorb the driver effect*" $text] \
+        [string match "*cannot*" $text] \
+        [string match {*| A to Z | rise | B = 0 | 0.0966 | 0.0234 | 100.0 | 105.0 | +5.0 | +5.0 | +4.9 | +4.9 | +4.9 | 1.0 |*} $text]
 } -result {1 0 1}
 
 test compare-3.5 {just past the limit the text says the block cannot absorb it} -body {
-    set text [compare::effect_text $run [list [effect_row 1 4.9e-12] [effect_row 4 5.01e-12]] [list $typical]]
-    list [string match "*so the block cannot absorb the driver effect, and the passed inputs must be buffered*" $text] \
-        [string match "*+5.0 ps on 100.0 ps (+5.0%)*with 4 cells on the inverter*" $text]
-} -result {1 1}
+    set text [compare::effect_text $run [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 5.01e-12}] [list $typical]]
+    string match "*With 4 cells on the inverter it is +5.0 ps on 100.0 ps (+5.0%)*. The block cannot absorb the driver effect, and the passed inputs must be buffered*" $text
+} -result 1
 
 test compare-3.6 {an output that fails is reported with the level its pin is held at} -body {
-    set text [compare::effect_text $run [list [effect_row 1 4.9e-12] [effect_row 4 Inf {B 0.377}]] [list $typical]]
-    list [string match "*In 1 of the cases*(B at 0.38 V). The block cannot absorb this*" $text] \
-        [string match {*| 104.9 | +4.9 | +4.9 | fails | 1.0 |*} $text]
+    set text [compare::effect_text $run [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 Inf}] [list $typical]]
+    list [string match "*(\"fails\" below) in 1 of the 1 cases with 4 cells on the inverter, because*(B at 0.38 V).*The block cannot absorb the driver effect*" $text] \
+        [string match {*| 104.9 | +4.9 | +4.9 | +4.9 | +4.9 | fails | 1.0 |*} $text]
 } -result {1 1}
 
-test compare-3.7 {a one-cell row with no four-cell row beside it fails} -body {
-    compare::effect_text $run [list [effect_row 1 4.9e-12]] [list $typical]
-} -returnCodes error -result {compare: no 4-cell result beside A to Z at tt}
+test compare-3.7 {a one-cell row with no row for more cells beside it fails} -body {
+    compare::effect_text $run [effect_rows {1 4.9e-12}] [list $typical]
+} -returnCodes error -result {compare: no 2 cells result beside A to Z at tt}
 
 # ENERGY BY HAND
 # 0.36 pJ drawn; 50 pW for 1 ns and 100 pW for 9 ns are 0.95 aJ.
