@@ -401,7 +401,7 @@ proc compare::end_time {point} {
 proc compare::transition_body {job} {
     variable drivers
     set vdd [dict get $job corner vdd]
-    set middle [compare::number [expr {$char::delay_level * $vdd}]]
+    set middle [number [expr {$char::delay_level * $vdd}]]
     set corner [dict create corner [dict get $job corner]]
     set lines {}
     foreach point [dict get $job points] {
@@ -412,13 +412,13 @@ proc compare::transition_body {job} {
         }
         set source [string tolower $input]_source
         set end [end_time $point]
-        set late [compare::number [expr {0.9 * $end}]]
-        set end [compare::number $end]
-        set step [compare::number [dict get $point step]]
+        set late [number [expr {0.9 * $end}]]
+        set end [number $end]
+        set step [number [dict get $point step]]
         lappend lines {*}[char::side_lines $corner [source_levels $job [dict get $point side]]] \
             {*}[char::pulse_line [dict merge $corner [list input $input]] [dict get $point edge] [dict get $point slew]]
         foreach load [load_names $job] {
-            lappend lines "alter $load = [compare::number [expr {[dict get $point load] * 1e-12}]]"
+            lappend lines "alter $load = [number [expr {[dict get $point load] * 1e-12}]]"
         }
         lappend lines "tran $step $end 0 $step"
 
@@ -436,7 +436,7 @@ proc compare::transition_body {job} {
                     "let hb_final$number = v($node)\[length(time) - 1\]" \
                     "if hb_first$number $below $middle & hb_final$number $above $middle" \
                     "  meas tran hb_delay$number trig v($source) val=$middle [dict get $point edge]=1 targ v($node) val=$middle $out=1" \
-                    "  meas tran hb_slew$number trig v($node) val=[compare::number $first] $out=1 targ v($node) val=[compare::number $last] $out=1" \
+                    "  meas tran hb_slew$number trig v($node) val=[number $first] $out=1 targ v($node) val=[number $last] $out=1" \
                     "else" \
                     "  let hb_delay$number = -1" \
                     "  let hb_slew$number = -1" \
@@ -472,8 +472,9 @@ proc compare::transition_body {job} {
 }
 
 proc compare::transition_fields {bench} {
-    expr {[llength [measured $bench]] + [llength [supplies $bench]] \
-        + [llength [dict get $bench inputs]] + 2 * [llength [watched $bench]]}
+    set outputs [expr {[llength [measured $bench]] / 2}]
+    expr {2 * $outputs + [llength [supplies $bench]] + [llength [dict get $bench inputs]] \
+        + 2 * [llength [watched $bench]]}
 }
 
 # STATIC DECK

@@ -11,7 +11,7 @@ set probe [dict create name hb_probe role logic inputs {A B} outputs Y probes {}
     pins {A {direction input function {}} B {direction input function {}} Y {direction output function !A}}]
 
 # The cell whose delay is held to its own Liberty at one point.
-set liberty_cell hb_inv_1
+set liberty_cell hb_xor_xnor2_1
 
 proc extracted {cell} {
     set path [file join $::root build extracted $cell.spice]
@@ -375,8 +375,9 @@ test compare-5.15 {a missing, doubled or reversed marker fails} -body {
 # must have been run first.
 
 # A harness delay against the Liberty at 0.0966 ns and 23.4 fF, the slowest
-# side state for each output edge. On hb_inv_1 the two edges differ by 7%
-# there, so 2% catches a swapped edge as well as a factor of 2.
+# side state for each output edge. On hb_xor_xnor2_1 A to Z the two edges
+# are 211 and 404 ps there at tt, and on hb_inv_1 they differ by 7%, so 2%
+# catches a swapped edge as well as a factor of 2.
 test compare-6.1 "the delay of $liberty_cell from an ideal source agrees with its Liberty" -body {
     if {![file isfile $typical_liberty]} {
         error "no $typical_liberty: run make first"

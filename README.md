@@ -13,7 +13,7 @@ make          # builds GDS, LEF, extracted netlists, Liberty and Verilog into bu
 make test     # runs the project's own tests, then both signoff configurations
 ```
 
-`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which installs the Debian packages it needs, checks the other tools and calls `make test`.
+`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`. `make comparison` extracts the kit cells it needs and simulates `hb_xor_xnor2_1` against them, which writes `doc/comparison.md` and the driver-effect section of `doc/cells.md`; it runs outside CI, and the files name the run that made them. CI runs `.ci/run`, which installs the Debian packages it needs, checks the other tools and calls `make test`.
 
 | corner | process | VDD | temperature | Liberty |
 | --- | --- | --- | --- | --- |
@@ -44,10 +44,10 @@ Sign-off is `signoff run signoff/huddle_booth.toml` for the library and `signoff
 | --- | --- |
 | `tech/` | the row template |
 | `cells/CELL/` | layout (.mag), schematic (.cdl) and description (.tcl) of each cell |
-| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the Verilog generator, the CI tool check |
+| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the Verilog generator, the comparison with the kit, the CI tool check |
 | `scripts/char/` | the characteriser, its step and cost studies |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts, Liberty files and Verilog models, equal to the rebuilt ones |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the signoff configurations, the locked specification limits and the pending list |
 | `tests/` | the project's own tcltest tests |
-| `doc/` | the template note, the cells, the design review table, characterisation and CI times |
+| `doc/` | the template note, the cells, the design review table, characterisation, CI times and the comparison with the kit |
