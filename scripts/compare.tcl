@@ -865,13 +865,68 @@ proc compare::effect_rows {benches} {
                 set driven [dict get $result delays $node]
             }
             lappend rows [dict create corner [dict get $bench corner name] corner_vdd [dict get $bench corner vdd] \
-                related [dict get $arc related] \
+                related [dict get $arc related] edge [dict get $point edge] \
                 pin [dict get $arc pin] out [output_edge $tree $point] side [dict get $point side] \
                 slew [dict get $point slew] load [dict get $point load] copies $copies \
                 delay $delay driven $driven difference [expr {$driven - $delay}] energy $energy levels $levels]
         }
     }
-    return $rows
+    unreachable $rows
+}
+
+# A case whose starting state is entered only by edges that fail cannot
+# start there in the block, though the operating point may find the working
+# state, so it fails too. An edge fails where any of its outputs does, and
+# marking one case can close another state, so the marking repeats.
+proc compare::unreachable {rows} {
+    while 1 {
+        set edges [dict create]
+        foreach row $rows {
+            set key [list {*}[Group $row] [dict get $row related] [dict get $row edge] [dict get $row side]]
+            set works [expr {[dict get $row driven] != Inf}]
+            if {[dict exists $edges $key]} {
+                set works [expr {$works && [dict get $edges $key works]}]
+            }
+            dict set edges $key [dict create works $works state [list {*}[Group $row] [State [after [Edge $row]]]]]
+        }
+        set entered [dict create]
+        dict for {key edge} $edges {
+            set state [dict get $edge state]
+            set works [dict get $edge works]
+            if {[dict exists $entered $state]} {
+                set works [expr {$works || [dict get $entered $state]}]
+            }
+            dict set entered $state $works
+        }
+        set changed 0
+        set marked {}
+        foreach row $rows {
+            set start [list {*}[Group $row] [State [before [Edge $row]]]]
+            if {[dict get $row driven] != Inf && [dict exists $entered $start] && ![dict get $entered $start]} {
+                dict set row driven Inf
+                dict set row difference Inf
+                dict set row unreached 1
+                set changed 1
+            }
+            lappend marked $row
+        }
+        set rows $marked
+        if {!$changed} {
+            return $rows
+        }
+    }
+}
+
+proc compare::Edge {row} {
+    dict create input [dict get $row related] edge [dict get $row edge] side [dict get $row side]
+}
+
+proc compare::Group {row} {
+    list [dict get $row corner] [dict get $row copies] [dict get $row slew] [dict get $row load]
+}
+
+proc compare::State {levels} {
+    lsort -stride 2 -index 0 $levels
 }
 
 # RUN
@@ -986,13 +1041,13 @@ proc compare::comparison_text {run figures} {
     set rows {}
     set ours [dict get $figures area $cell]
     set our_area [expr {[lindex $ours 0] * [lindex $ours 1]}]
-    lappend rows [list "`$cell`" {*}$ours [format %.2f $our_area] ""]
+    lappend rows [list "`$cell`" {*}[lmap size $ours {format %.2f $size}] [format %.2f $our_area] ""]
     set pair 0.0
     foreach kit $kit_cells {
         lassign [dict get $figures area $kit] width height
         set area [expr {$width * $height}]
         set pair [expr {$pair + $area}]
-        lappend rows [list "`$kit`" $width $height [format %.2f $area] [format %.2f [expr {$our_area / $area}]]]
+        lappend rows [list "`$kit`" [format %.2f $width] [format %.2f $height] [format %.2f $area] [format %.2f [expr {$our_area / $area}]]]
     }
     lappend rows [list "both kit cells" "" "" [format %.2f $pair] [format %.2f [expr {$our_area / $pair}]]]
     lappend lines [table {cell "width (um)" "height (um)" "area (um²)" "ours over it"} $rows] "" \
@@ -1066,7 +1121,7 @@ proc compare::comparison_text {run figures} {
 }
 
 proc compare::effect_case {row} {
-    dict remove $row copies driven difference levels
+    dict remove $row copies driven difference levels unreached
 }
 
 # Picoseconds of a difference, or "fails" where the output did not switch.
@@ -1081,8 +1136,12 @@ proc compare::cell_count {copies} {
     expr {$copies == 1 ? "one cell" : "$copies cells"}
 }
 
-proc compare::effect_where {row} {
-    return "[dict get $row related] to [dict get $row pin] [dict get $row out] with [side_text [dict get $row side]] at [dict get $row corner], [dict get $row slew] ns and [dict get $row load] pF, with [cell_count [dict get $row copies]] on the inverter"
+proc compare::effect_where {row {cells 1}} {
+    set text "[dict get $row related] to [dict get $row pin] [dict get $row out] with [side_text [dict get $row side]] at [dict get $row corner], [dict get $row slew] ns and [dict get $row load] pF"
+    if {$cells} {
+        append text ", with [cell_count [dict get $row copies]] on the inverter"
+    }
+    return $text
 }
 
 proc compare::effect_text {run rows corners} {
@@ -1136,14 +1195,18 @@ proc compare::effect_text {run rows corners} {
             append sentence ", as in [effect_where $example] ([join $held {, }])"
         }
         lappend sentences "$sentence."
+        set unreached [llength [lsearch -all -exact [lmap row $rows {dict exists $row unreached}] 1]]
+        if {$unreached} {
+            lappend sentences "Of these, $unreached start from an operating point in which the cells work, but every edge into that state fails, so in the block they start from the failing state."
+        }
     }
     if {[dict get $single driven] != Inf} {
         set percent [expr {100.0 * [dict get $single difference] / [dict get $single delay]}]
-        lappend sentences "With [cell_count [dict get $single copies]] on the inverter the worst effect is [difference_text $single] ps on [format %.1f [expr {[dict get $single delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $single], against a limit of [format %.1f [expr {[effect_limit [dict get $single delay]] * 1e12}]] ps there."
+        lappend sentences "With [cell_count [dict get $single copies]] on the inverter the worst effect is [difference_text $single] ps on [format %.1f [expr {[dict get $single delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $single 0], against a limit of [format %.1f [expr {[effect_limit [dict get $single delay]] * 1e12}]] ps there."
     }
     if {[dict get $worst driven] != Inf && $worst ne $single} {
         set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
-        lappend sentences "With [cell_count [dict get $worst copies]] on the inverter it is [difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $worst], against a limit of [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]] ps."
+        lappend sentences "With [cell_count [dict get $worst copies]] on the inverter it is [difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $worst 0], against a limit of [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]] ps."
     }
     if {[dict get $worst driven] == Inf || ![absorbed [dict get $worst delay] [dict get $worst difference]]} {
         lappend sentences "The block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."

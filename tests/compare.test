@@ -236,6 +236,24 @@ test compare-3.7 {a one-cell row with no row for more cells beside it fails} -bo
     compare::effect_text $run [effect_rows {1 4.9e-12}] [list $typical]
 } -returnCodes error -result {compare: no 2 cells result beside A to Z at tt}
 
+proc edge_row {related edge side driven} {
+    dict create corner tt copies 3 slew 0.0966 load 0.0234 related $related edge $edge side $side \
+        driven $driven difference 0.0
+}
+
+# A = 0, B = 1 is entered by A falling and by B rising, and both fail; A = 0,
+# B = 0 is entered by A falling, which works.
+test compare-3.8 {a case fails where every edge into its starting state fails, in either order} -body {
+    set rows [list [edge_row A rise {B 1} 1e-10] [edge_row A fall {B 1} Inf] [edge_row B rise {A 0} Inf] \
+        [edge_row A rise {B 0} 1e-10] [edge_row A fall {B 0} 1e-10]]
+    lmap order [list $rows [lreverse $rows]] {
+        lmap row [compare::unreachable $order] {
+            if {![dict exists $row unreached]} continue
+            list [dict get $row related] [dict get $row edge] [dict get $row side] [dict get $row driven]
+        }
+    }
+} -result {{{A rise {B 1} Inf}} {{A rise {B 1} Inf}}}
+
 # ENERGY BY HAND
 # 0.36 pJ drawn; 50 pW for 1 ns and 100 pW for 9 ns are 0.95 aJ.
 test compare-4.1 {the energy is the charge of every supply at VDD less the static power} -body {
