@@ -105,8 +105,12 @@ later step, the row says so and names its row in ``signoff/pending``.
      - Both cells are driven by the same extracted kit buffer on a
        separately metered supply, energy is driver plus cell, and delay is
        taken from the driver input.
-     - Later. The comparison bench and its hand-calculation test. Pending
-       row ``review1:finding7``.
+     - Now by ``scripts/compare.tcl`` (``make comparison``), which writes
+       ``doc/comparison.md``, and its tests: compare-6.2 holds a load's
+       energy to C·V² on both edges, compare-6.3 and compare-6.4 hold the
+       energy through a pin and from a static passed input's source to hand
+       calculations, and compare-6.5 holds the buffered delay and energy to
+       a deck written by hand.
    * - 8
      - Characterisation would take far longer than budgeted
      - high
@@ -248,8 +252,11 @@ the driver out.
    per arc with an extracted ``hb_inv_1`` and given in ``doc/cells.md``. An
    input whose driver effect the block cannot absorb is buffered inside the
    cell.
-:Status: The characteriser drives every pin from an ideal source. No pass
-   cell is drawn yet, so there is no arc to measure.
+:Status: The characteriser drives every pin from an ideal source.
+   ``make comparison`` measures the driver effect of ``hb_xor_xnor2_1`` per
+   arc and writes it into ``doc/cells.md``. The block cannot absorb it, so
+   the cell's inputs must be buffered inside the cell, which is not done
+   yet. ``hb_mux2_1`` and ``hb_booth_sel_1`` are not drawn yet.
 :Pending row: ``review2:case3``
 
 Case 4. Liberty power misses energy drawn through pass inputs
@@ -265,8 +272,11 @@ accounts for that energy. This is the Liberty side of finding 7.
    power stays the cell's own supply energy, and the passed-input energy is
    reported in the comparison bench beside driver and cell energy.
 :Status: The characteriser takes internal power from the cell's own supply.
-   The comparison bench and the pass cells are not built yet.
-:Pending row: ``review2:case4``
+   The comparison bench reports the energy that enters through the pins
+   beside driver and cell energy (``doc/comparison.md``), and the energy
+   that a static passed input's source delivers per arc
+   (``doc/cells.md``). ``hb_mux2_1`` is compared when it is drawn, under
+   pending row ``release1:comparison:mux2``.
 
 Case 5. Runs that stop at the last threshold cut energy short
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -315,16 +325,18 @@ block, and replaced the first rules of cases 3 and 4.
      - Characterise with ideal sources and measure the driver effect per
        arc in the comparison bench.
      - The characteriser drives every pin from an ideal source; signoff
-       arcs passes on ``hb_inv_1`` at every corner. The driver effect waits
-       for the pass cells, pending row ``review2:case3``.
+       arcs passes on ``hb_inv_1`` at every corner. The driver effect of
+       ``hb_xor_xnor2_1`` is in ``doc/cells.md`` from ``make comparison``;
+       the buffering it calls for is open, pending row ``review2:case3``.
    * - 19
      - Passed-input energy in internal power would break signoff's energy
        comparison
      - medium
      - Internal power stays the cell's own supply energy.
      - The characteriser's energy runs meter the cell's VDD only; signoff
-       arcs compares the energies at every corner. The comparison bench is
-       later, pending row ``review2:case4``.
+       arcs compares the energies at every corner. The comparison bench
+       reports the passed-input energy in ``doc/comparison.md`` and
+       ``doc/cells.md``.
    * - 20
      - CI would not have run the domino configuration
      - high

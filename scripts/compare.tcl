@@ -1171,7 +1171,9 @@ proc compare::effect_text {run rows corners} {
                     incr failed [expr {[dict get $row driven] == Inf}]
                 }
             }
-            if {$failed} {
+            if {$failed == $total} {
+                lappend counts "all $total cases with [cell_count $copies] on the inverter"
+            } elseif {$failed} {
                 lappend counts "$failed of the $total cases with [cell_count $copies] on the inverter"
             }
         }
