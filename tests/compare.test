@@ -197,17 +197,17 @@ test compare-3.3 {a driver that speeds the arc up is absorbed} -body {
     compare::absorbed 100e-12 -30e-12
 } -result 1
 
-proc effect_row {copies difference {levels {B 0.0}}} {
+proc effect_row {copies difference side levels} {
     set driven [expr {$difference == Inf ? Inf : 100e-12 + $difference}]
-    dict create corner tt corner_vdd 1.2 related A pin Z out rise side {B 0} slew 0.0966 load 0.0234 \
+    dict create corner tt corner_vdd 1.2 related A edge rise pin Z out rise side $side slew 0.0966 load 0.0234 \
         copies $copies delay 100e-12 driven $driven difference $difference energy 1e-15 levels $levels
 }
 
 # One row for each number of cells on the inverter, from copies -> difference.
-proc effect_rows {differences} {
+proc effect_rows {differences {side {B 0}}} {
     set rows {}
     dict for {copies difference} $differences {
-        lappend rows [effect_row $copies $difference [expr {$difference == Inf ? {B 0.377} : {B 0.0}}]]
+        lappend rows [effect_row $copies $difference $side [expr {$difference == Inf ? {B 0.377} : {B 0.0}}]]
     }
     return $rows
 }
@@ -227,8 +227,9 @@ test compare-3.5 {just past the limit the text says the block cannot absorb it} 
 } -result 1
 
 test compare-3.6 {an output that fails is reported with the level its pin is held at} -body {
-    set text [compare::effect_text $run [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 Inf}] [list $typical]]
-    list [string match "*(\"fails\" below) in 1 of the 1 cases with 4 cells on the inverter, because*(B at 0.38 V).*The block cannot absorb the driver effect*" $text] \
+    set rows [concat [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 Inf}] [effect_rows {1 1e-12 2 1e-12 3 Inf 4 Inf} {B 1}]]
+    set text [compare::effect_text $run $rows [list $typical]]
+    list [string match "*(\"fails\" below) in 1 of the 2 cases with 3 cells on the inverter and in all 2 cases with 4 cells on the inverter, because*(B at 0.38 V).*The block cannot absorb the driver effect*" $text] \
         [string match {*| 104.9 | +4.9 | +4.9 | +4.9 | +4.9 | fails | 1.0 |*} $text]
 } -result {1 1}
 
