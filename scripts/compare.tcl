@@ -1027,7 +1027,33 @@ proc compare::replace_section {text section} {
     return "$head\n$section\n$tail"
 }
 
-proc compare::comparison_text {run figures} {
+# One sentence on the driver effect for the comparison: the worst added
+# delay with one cell on the inverter, and the fewest cells with which an
+# output fails.
+proc compare::effect_summary {rows} {
+    variable fanouts
+    set single [worst_effect [lmap row $rows {
+        if {[dict get $row copies] != [lindex $fanouts 0]} continue
+        set row
+    }]]
+    set fewest ""
+    foreach row $rows {
+        if {[dict get $row driven] == Inf && ($fewest eq "" || [dict get $row copies] < $fewest)} {
+            set fewest [dict get $row copies]
+        }
+    }
+    if {[dict get $single driven] == Inf} {
+        set text "Driven from an extracted `hb_inv_1`, a passed input makes the output fail even with one cell on the driver"
+    } else {
+        set text "Driven from an extracted `hb_inv_1`, a passed input adds up to [difference_text $single] ps ([format %+.1f [expr {100.0 * [dict get $single difference] / [dict get $single delay]}]]%) to an arc with one cell on the driver"
+        if {$fewest ne ""} {
+            append text ", and with $fewest or more cells on one driver the cells hold the pin between the rails and the output fails"
+        }
+    }
+    return "$text. `doc/cells.md` gives every arc."
+}
+
+proc compare::comparison_text {run figures effect} {
     variable cell
     variable kit_cells
     variable slew
@@ -1115,6 +1141,7 @@ proc compare::comparison_text {run figures} {
     lappend lines "" "## What the figures mean" "" \
         "- With both outputs loaded at $typical and [format %g [expr {$load * 1e3}]] fF, our cell takes [format %.2f $energy_ratio] times the mean energy of the two kit cells together, and its worst delay is [format %.2f $delay_ratio] times theirs. Of our mean energy, [format %.0f $share]% enters through the pins, drawn from the buffers' supplies and not from the cell's." \
         "- Our worst delay is furthest from the kit's at $furthest, [format %.1f $furthest_ratio] times theirs with both outputs loaded." \
+        "- [effect_summary $effect]" \
         "- The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. It leaves out what a real driver's resistance adds to an arc that charges a node through a passed input, and the energy that enters through the pins. Both are in the figures above, which is why they are taken from the buffer's input and summed over every supply. `doc/cells.md` gives the delay part per arc." \
         ""
     join $lines \n
@@ -1380,7 +1407,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         # DOCUMENTS
         set run [dict create command $command commit [compare::revision [list $comparison_path $cells_path]]]
-        char::write_file $comparison_path [compare::comparison_text $run $figures]
+        char::write_file $comparison_path [compare::comparison_text $run $figures $rows]
         char::write_file $cells_path [compare::replace_section $cells_text [compare::effect_text $run $rows $corners]]
         puts "compare: wrote $comparison_path and the driver-effect section of $cells_path"
     } message]} {

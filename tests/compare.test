@@ -237,6 +237,23 @@ test compare-3.7 {a one-cell row with no row for more cells beside it fails} -bo
     compare::effect_text $run [effect_rows {1 4.9e-12}] [list $typical]
 } -returnCodes error -result {compare: no 2 cells result beside A to Z at tt}
 
+test compare-3.8 {the summary names the fewest cells that fail, in either order} -body {
+    set rows [concat [effect_rows {1 4.9e-12 2 4.9e-12 3 Inf 4 Inf}] [effect_rows {1 8e-12 2 4.9e-12 3 4.9e-12 4 Inf} {B 1}]]
+    lmap order [list $rows [lreverse $rows]] {
+        string match "*adds up to +8.0 ps (+8.0%) to an arc with one cell on the driver, and with 3 or more cells on one driver*fails.*" \
+            [compare::effect_summary $order]
+    }
+} -result {1 1}
+
+test compare-3.10 {a driver-effect bench without its results fails} -body {
+    set benches [compare::effect_benches $probe $typical [dict create hb_probe $probe_netlist hb_inv_1 none.spice] {B}]
+    array unset compare::results
+    foreach bench $benches {
+        set compare::results([compare::key $bench]) [dict create points {}]
+    }
+    compare::effect_rows $benches
+} -returnCodes error -result {compare: hb_probe A>Y inverter x1 at tt has no result for point 0}
+
 proc edge_row {related edge side driven} {
     dict create corner tt copies 3 slew 0.0966 load 0.0234 related $related edge $edge side $side \
         driven $driven difference 0.0
@@ -244,7 +261,7 @@ proc edge_row {related edge side driven} {
 
 # A = 0, B = 1 is entered by A falling and by B rising, and both fail; A = 0,
 # B = 0 is entered by A falling, which works.
-test compare-3.8 {a case fails where every edge into its starting state fails, in either order} -body {
+test compare-3.9 {a case fails where every edge into its starting state fails, in either order} -body {
     set rows [list [edge_row A rise {B 1} 1e-10] [edge_row A fall {B 1} Inf] [edge_row B rise {A 0} Inf] \
         [edge_row A rise {B 0} 1e-10] [edge_row A fall {B 0} 1e-10]]
     lmap order [list $rows [lreverse $rows]] {
