@@ -2,8 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root scripts compare.tcl]
 source [file join $root scripts char liberty.tcl]
 
-set corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
-set typical [lindex $corners 0]
+set typical [lindex [limits::corners [file join $root signoff huddle_booth.limits.toml]] 0]
 set inverter [cell::read [file join $root cells hb_inv_1 hb_inv_1.tcl]]
 set typical_liberty [file join $root build lib huddle_booth_typ_1p20V_25C.lib]
 set probe_netlist [file join $root tests cases hb_probe.spice]
