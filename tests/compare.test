@@ -391,6 +391,33 @@ test compare-5.13 {a pin that ends at the wrong rail fails} -body {
     done [reader_job] {0 {1.1e-10 1.7e-10 -2e-14 -3e-14 1e-15 1.2 0.01 1.2 1.2 0 0} 1 {1.2e-10 1.7e-10 -2e-14 -3e-14 -1e-15 0 0 0 0 1.2 1.2}}
 } -returnCodes error -result {compare: transitions of reader at tt point 0: pin A ends at the wrong rail, 0.01 V}
 
+# RUN NAME
+test compare-5.16 {the commit is marked where anything but the generated files has changed} -body {
+    set folder [file join [temporaryDirectory] repository]
+    file delete -force $folder
+    file mkdir $folder
+    set git [list git -C $folder -c user.name=test -c user.email=test@localhost]
+    exec {*}$git init -q
+    char::write_file [file join $folder source.tcl] "set a 1\n"
+    char::write_file [file join $folder generated.md] "old\n"
+    exec {*}$git add source.tcl generated.md
+    exec {*}$git commit -q -m first
+    set here [pwd]
+    cd $folder
+    set names {}
+    try {
+        set clean [compare::revision generated.md]
+        char::write_file generated.md "new\n"
+        lappend names [expr {[compare::revision generated.md] eq $clean}]
+        char::write_file source.tcl "set a 2\n"
+        lappend names [string match "* + local changes" [compare::revision generated.md]]
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+    list [regexp {^[0-9a-f]{7,}$} $clean] {*}$names
+} -result {1 1 1}
+
 # DOCUMENT SECTION
 set hand "# Cells\n\nHand text.\n\n$compare::section_start\nold figures\n$compare::section_end\n\nMore hand text.\n"
 
