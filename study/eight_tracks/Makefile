@@ -1,4 +1,4 @@
-CELLS := hb8_tap hb8_inv_1 hb8_xor_xnor2_1 hb8_xor_xnor2_1_seven_routing
+CELLS := hb8_tap hb8_inv_1 hb8_xor_xnor2_1
 STUDY := study/eight_tracks
 BUILD := build/eight_tracks
 ifndef PDK_ROOT
@@ -60,7 +60,7 @@ $(BUILD)/eight_tracks.toml: $(STUDY)/Makefile
 	    '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.2' 'temp = 25' \
 	    '[[corner]]' 'name = "ss"' 'process = "ss"' 'vdd = 1.08' 'temp = 125' \
 	    '[library]' \
-	    'cells = ["hb8_tap", "hb8_inv_1", "hb8_xor_xnor2_1", "hb8_xor_xnor2_1_seven_routing"]' \
+	    'cells = ["hb8_tap", "hb8_inv_1", "hb8_xor_xnor2_1"]' \
 	    'layout = "$(BUILD)/gds/{cell}.gds"' \
 	    'schematic = "$(STUDY)/cells/{cell}/{cell}.cdl"' \
 	    'lef = ["$(BUILD)/lef/{cell}.lef", "$(BUILD)/lef/hb8_site.lef"]' \
