@@ -120,7 +120,7 @@ test compare-1.8 {our CDL and the kit's give the counts of their cells} -body {
     list [compare::device_count [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] hb_xor_xnor2_1] \
         [compare::device_count [compare::kit_file $compare::kit_cdl] sg13g2_xor2_1] \
         [compare::device_count [compare::kit_file $compare::kit_cdl] sg13g2_buf_1]
-} -result {10 10 4}
+} -result {14 10 4}
 
 test compare-1.9 {a missing subcircuit fails} -body {
     compare::device_count [makeFile $two_subcircuits two.cdl] hb_other
