@@ -1032,6 +1032,9 @@ proc compare::replace_section {text section} {
 # output fails.
 proc compare::effect_summary {rows} {
     variable fanouts
+    if {[llength $rows] == 0} {
+        return "No input of our cell feeds pass-device diffusion, so a real driver sees only gate load. `doc/cells.md` says so in place of the per-arc driver effect."
+    }
     set single [worst_effect [lmap row $rows {
         if {[dict get $row copies] != [lindex $fanouts 0]} continue
         set row
@@ -1051,6 +1054,20 @@ proc compare::effect_summary {rows} {
         }
     }
     return "$text. `doc/cells.md` gives every arc."
+}
+
+proc compare::pins_text {passed} {
+    if {[llength $passed]} {
+        return "[join $passed { and }] of our cell feed pass-device diffusion, so this is energy that the buffers deliver into the cell's internal nodes. The kit cells' pins feed gates only, so for them it is the energy of the gate charge, which a falling pin gives back, and its mean is close to zero."
+    }
+    return "The pins of our cell and of the kit's feed gates only, so this is the energy of the gate charge, which a falling pin gives back, and its mean is close to zero."
+}
+
+proc compare::liberty_text {passed} {
+    if {[llength $passed]} {
+        return "The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. It leaves out what a real driver's resistance adds to an arc that charges a node through a passed input, and the energy that enters through the pins. Both are in the figures above, which is why they are taken from the buffer's input and summed over every supply. `doc/cells.md` gives the delay part per arc."
+    }
+    return "The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. Its pins load a driver with gate charge only, which the Liberty's pin capacitance gives, so a timing or power tool needs nothing beyond the Liberty for it. The figures above are taken from the buffer's input and summed over every supply, as for every cell."
 }
 
 proc compare::comparison_text {run figures effect} {
@@ -1090,14 +1107,14 @@ proc compare::comparison_text {run figures effect} {
     }
     lappend rows [list "both kit cells" $total ""]
     lappend lines [table {cell "devices in the CDL" thesis} $rows] "" \
-        "The thesis (\"64 x 64 Bit Multiplier Using Pass Logic\", Appendix, XOR-XNOR Combination Gate) gives the gate as the pass-logic expressions XOR = A'(B) + B'(A) + AB(0) and XNOR = A(B) + B(A) + A'B'(1). Its figure of the circuit did not survive the text extraction, and the text states no transistor count for the gate alone. Our reading is the feedback form of those expressions, which has six devices: four pass devices and two feedback devices. Our CDL adds an output inverter to each of the two nodes." \
+        "The thesis (\"64 x 64 Bit Multiplier Using Pass Logic\", Appendix, XOR-XNOR Combination Gate) gives the gate as the pass-logic expressions XOR = A'(B) + B'(A) + AB(0) and XNOR = A(B) + B(A) + A'B'(1). Its figure of the circuit did not survive the text extraction, and the text states no transistor count for the gate alone. Our reading is the feedback form of those expressions, which has six devices: four pass devices and two feedback devices. Our CDL adds an output inverter to each of the two nodes[expr {[llength [dict get $figures passed]] ? "" : " and an inverter on each input, which drives the pass network"}]." \
         "" "## Energy and delay" "" \
         "Every cell is simulated in ngspice on its extracted netlist, with the same bench for ours and the kit's:" "" \
         "- Each input pin is driven by its own extracted `sg13g2_buf_1` on a supply of its own. The buffer's input is an ideal ramp of $slew ns (20% to 80%) or a DC level, and a 0 V source between buffer and pin meters what enters the pin." \
         "- The cell has its own supply. The loaded outputs carry [join [lmap load $loads {format "%g fF" [expr {$load * 1e3}]}] { or }], and the other outputs are unloaded." \
         "- Every single-input transition from every input state runs, eight for two inputs, at every corner." \
         "- The energy of a transition is what every supply (both buffers and the cell) delivers until every node has settled, less the static power of the input states before and after the edge. The ideal ramps at the buffer inputs are not counted, because every bench has the same buffers." \
-        "- \"Through the pins\" is the integral of v(pin) times i(pin), summed over both pins. Both pins of our cell feed pass-device diffusion, so this is energy that the buffers deliver into the cell's internal nodes. The kit cells' pins feed gates only, so for them it is the energy of the gate charge, which a falling pin gives back, and its mean is close to zero." \
+        "- \"Through the pins\" is the integral of v(pin) times i(pin), summed over both pins. [pins_text [dict get $figures passed]]" \
         "- The delay runs from the buffer's input at 50% to the output at 50%, so it holds the buffer's own delay, which is alike for every cell. Worst and mean are over every transition that switches a loaded output."
 
     # BENCH TABLES
@@ -1139,10 +1156,10 @@ proc compare::comparison_text {run figures effect} {
         }
     }
     lappend lines "" "## What the figures mean" "" \
-        "- With both outputs loaded at $typical and [format %g [expr {$load * 1e3}]] fF, our cell takes [format %.2f $energy_ratio] times the mean energy of the two kit cells together, and its worst delay is [format %.2f $delay_ratio] times theirs. Of our mean energy, [format %.0f $share]% enters through the pins, drawn from the buffers' supplies and not from the cell's." \
+        "- With both outputs loaded at $typical and [format %g [expr {$load * 1e3}]] fF, our cell takes [format %.2f $energy_ratio] times the mean energy of the two kit cells together, and its worst delay is [format %.2f $delay_ratio] times theirs. Of our mean energy, [format %.0f $share]% enters through the pins[expr {[llength [dict get $figures passed]] ? ", drawn from the buffers' supplies and not from the cell's" : ", as gate charge"}]." \
         "- Our worst delay is furthest from the kit's at $furthest, [format %.1f $furthest_ratio] times theirs with both outputs loaded." \
         "- [effect_summary $effect]" \
-        "- The Liberty of our cell is characterised from ideal sources, as signoff simulates it, and its internal power is the cell's own supply energy. It leaves out what a real driver's resistance adds to an arc that charges a node through a passed input, and the energy that enters through the pins. Both are in the figures above, which is why they are taken from the buffer's input and summed over every supply. `doc/cells.md` gives the delay part per arc." \
+        "- [liberty_text [dict get $figures passed]]" \
         ""
     join $lines \n
 }
@@ -1177,6 +1194,10 @@ proc compare::effect_text {run rows corners} {
     variable effect_floor
     variable fanouts
     set most [lindex $fanouts end]
+    if {[llength $rows] == 0} {
+        return [join [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
+            "No input of `$cell` feeds pass-device diffusion in its extracted netlist: each pin reaches only gates, so a real driver sees the gate load that the Liberty's pin capacitance gives, and there is no driver effect to measure."] \n]
+    }
 
     # VERDICT
     # The worst case over every number of cells decides; the worst with one
@@ -1336,6 +1357,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set figures devices $kit [compare::device_count [compare::kit_file $compare::kit_cdl] $kit]
         }
         set passed [compare::passed_pins [dict get $netlists $cell] $cell [dict get $description inputs]]
+        dict set figures passed $passed
         foreach kit $compare::kit_cells {
             if {[llength [compare::passed_pins [dict get $netlists $kit] $kit [dict get [compare::kit_description $kit] inputs]]]} {
                 error "compare: kit cell $kit has passed inputs, and the text says it has none"
@@ -1376,9 +1398,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set effect {}
         foreach corner $corners {
             lappend effect {*}[compare::effect_benches $description $corner $netlists $passed]
-        }
-        if {[llength $effect] == 0} {
-            error "compare: $cell has no arc with a passed side input"
         }
 
         # SIMULATION

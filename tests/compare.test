@@ -567,4 +567,23 @@ test compare-6.5 {the buffered delay and energy against a second simulation} -bo
 foreach folder {liberty energy flow source buffered hand} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
+
+# CELLS WITHOUT A PASSED INPUT
+test compare-8.1 {a cell whose pins reach only gates gets a plain statement in place of the driver effect} -body {
+    set text [compare::effect_text [dict create command "make comparison" commit abc1234] {} {}]
+    list [string match "*commit `abc1234`*" $text] [string match "*No input of `hb_xor_xnor2_1` feeds pass-device diffusion*" $text] \
+        [string match "*|*" $text]
+} -result {1 1 0}
+
+test compare-8.2 {the summary of the driver effect says the same when there are no rows} -body {
+    string match "No input of our cell feeds pass-device diffusion*" [compare::effect_summary {}]
+} -result 1
+
+test compare-8.3 {the pin and Liberty sentences name the passed pins, or say the pins feed gates only} -body {
+    list [string match "A and B of our cell feed pass-device diffusion*" [compare::pins_text {A B}]] \
+        [string match "The pins of our cell and of the kit's feed gates only*" [compare::pins_text {}]] \
+        [string match "*through a passed input*" [compare::liberty_text {B}]] \
+        [string match "*gate charge only*" [compare::liberty_text {}]]
+} -result {1 1 1 1}
+
 cleanupTests

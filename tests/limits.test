@@ -209,6 +209,19 @@ test limits-5.1 {a corner with no Liberty name fails} -body {
     reads [limits_line $tt_lib {}]
 } -returnCodes error -match glob -result "limits: *variant.toml line [corner_line 1]: corner tt has no lib"
 
+test limits-5.1b {a corner with no Liberty name is read where none is needed, with an empty lib} -body {
+    set tt [lindex [limits::corners [limits_line $tt_lib {}] 0] 0]
+    list [dict get $tt name] [dict get $tt lib]
+} -result {tt {}}
+
+test limits-5.1c {the domino corners, which have no Liberty, are read where none is needed} -body {
+    lmap corner [limits::corners [file join $root signoff huddle_booth_domino.limits.toml] 0] {dict get $corner name}
+} -result {tt fs_hot sf_cold ff_hot}
+
+test limits-5.1d {a Liberty name that is given must still be a file name where none is needed} -body {
+    limits::corners [limits_line $tt_lib {lib = []}] 0
+} -returnCodes error -match glob -result "limits: * line [corner_line 1]: corner tt has an empty lib array"
+
 test limits-5.2 {an empty lib array fails} -body {
     reads [limits_line $tt_lib {lib = []}]
 } -returnCodes error -match glob -result "limits: * line [corner_line 1]: corner tt has an empty lib array"

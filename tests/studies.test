@@ -64,11 +64,19 @@ test studies-2.10 {a missing extracted netlist fails the measurement} -body {
 } -returnCodes ok -match glob -result {1 {char: no extracted netlist *hb_none.spice}}
 
 # SIZING STUDY
-proc sizing_output {delays} {
+# Delays of Z and ZN for each of the eight changes, each output at the rail
+# its change calls for unless a level is given for the first change.
+proc sizing_output {delays {first_levels {}}} {
     set lines {}
     set step 1
     foreach {z zn} $delays {
-        lappend lines "HB sizing $step z $z" "HB sizing $step zn $zn"
+        lassign [lindex $sizing::vectors $step] a b
+        set z_level [expr {($a ^ $b) * 1.2}]
+        set zn_level [expr {1.2 - $z_level}]
+        if {$step == 1 && [llength $first_levels]} {
+            lassign $first_levels z_level zn_level
+        }
+        lappend lines "HB sizing $step z $z $z_level" "HB sizing $step zn $zn $zn_level"
         incr step
     }
     join $lines \n
@@ -76,16 +84,29 @@ proc sizing_output {delays} {
 
 test studies-3.1 {the slowest change is found wherever it stands} -body {
     set delays {1e-10 2e-10 3e-10 4e-10 5e-10 6e-10 7e-10 8e-10 9e-10 1e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9 1.6e-9}
-    list [sizing::slowest [sizing_output $delays]] [sizing::slowest [sizing_output [lreverse $delays]]]
-} -result {{1.6e-9 8 zn} {1.6e-9 1 z}}
+    list [sizing::slowest [sizing_output $delays] 1.2] [sizing::slowest [sizing_output [lreverse $delays]] 1.2]
+} -result {{works 1.6e-9 8 zn} {works 1.6e-9 1 z}}
 
-test studies-3.2 {a missing delay fails} -body {
-    sizing::slowest [sizing_output {1e-10 2e-10}]
-} -returnCodes error -result {sizing: 2 delays, not 16}
+test studies-3.2 {a missing result fails} -body {
+    sizing::slowest [sizing_output {1e-10 2e-10}] 1.2
+} -returnCodes error -result {sizing: 2 results, not 16}
 
-test studies-3.3 {a failed measurement fails} -body {
-    sizing::slowest "HB sizing 1 z failed"
-} -returnCodes error -result {sizing: cannot read "HB sizing 1 z failed"}
+test studies-3.3 {a garbled result fails} -body {
+    sizing::slowest "HB sizing 1 z failed 1.2" 1.2
+} -returnCodes error -result {sizing: cannot read "HB sizing 1 z failed 1.2"}
+
+test studies-3.5 {an output that never crossed 50% makes the cell fail} -body {
+    set delays [lrepeat 16 1e-10]
+    lset delays 0 -1
+    sizing::slowest [sizing_output $delays] 1.2
+} -result {fails {} 1 z}
+
+test studies-3.6 {a level 0.119 V from its rail at 1.2 V works, 0.121 V fails} -body {
+    set delays [lrepeat 16 1e-10]
+    list [lindex [sizing::slowest [sizing_output $delays {1.081 0.119}] 1.2] 0] \
+        [lindex [sizing::slowest [sizing_output $delays {1.079 0.0}] 1.2] 0] \
+        [lindex [sizing::slowest [sizing_output $delays {1.2 0.121}] 1.2] 0]
+} -result {works fails fails}
 
 test studies-3.4 {the widths given replace the drawn ones and nothing else} -body {
     set text [sizing::schematic [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] {MN5 0.15}]
@@ -93,7 +114,7 @@ test studies-3.4 {the widths given replace the drawn ones and nothing else} -bod
         [regexp -line {^XP6 XNOR XOR VDD VDD sg13_lv_pmos w=0.68u l=0.13u$} $text]
 } -result {1 1}
 
-test studies-3.5 {a device the schematic does not have fails} -body {
+test studies-3.7 {a device the schematic does not have fails} -body {
     sizing::schematic [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.cdl] {MN9 0.15}
 } -returnCodes error -match glob -result {sizing: *hb_xor_xnor2_1.cdl has no device MN9}
 

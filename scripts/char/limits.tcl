@@ -6,7 +6,9 @@ namespace eval limits {
 
 # Returns the corners of a limits file, in file order, as dicts with the keys
 # name, process, vdd, temp and lib. Every error raised starts with "limits:".
-proc limits::corners {path} {
+# A corner of an analog configuration has no Liberty file: with need_lib 0
+# its lib is empty.
+proc limits::corners {path {need_lib 1}} {
     variable corner_keys
     set corners {}
     set first_line [dict create]
@@ -54,23 +56,25 @@ proc limits::corners {path} {
         }
 
         # Liberty file
-        if {![dict exists $values lib]} {
+        set corner(lib) ""
+        if {[dict exists $values lib]} {
+            lassign [dict get $values lib] type text
+            if {$type eq "array"} {
+                if {[llength $text] == 0} {
+                    error "$where: $label has an empty lib array"
+                }
+                if {[llength $text] > 1} {
+                    error "$where: $label has more than one lib"
+                }
+                lassign [lindex $text 0] type text
+            }
+            if {$type ne "string" || $text eq ""} {
+                error "$where: $label lib is not a file name"
+            }
+            set corner(lib) $text
+        } elseif {$need_lib} {
             error "$where: $label has no lib"
         }
-        lassign [dict get $values lib] type text
-        if {$type eq "array"} {
-            if {[llength $text] == 0} {
-                error "$where: $label has an empty lib array"
-            }
-            if {[llength $text] > 1} {
-                error "$where: $label has more than one lib"
-            }
-            lassign [lindex $text 0] type text
-        }
-        if {$type ne "string" || $text eq ""} {
-            error "$where: $label lib is not a file name"
-        }
-        set corner(lib) $text
 
         set row [dict create]
         foreach key $corner_keys {

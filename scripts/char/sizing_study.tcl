@@ -9,9 +9,18 @@ namespace eval sizing {
     variable slew 0.1                     ;# ns, 20% to 80%
     variable load 10e-15                  ;# F on each output
 
-    # The first sizing of the design review (finding 2): pass and feedback
-    # devices only, output inverters as drawn.
-    variable first {MP1 0.5 MP2 0.5 MN3 0.3 MN4 0.3 MN5 0.15 MP6 0.3}
+    # The first sizing of the design review (finding 2), and the wide feedback
+    # pair of the first layout, which was fast in the cold but needed an ideal
+    # driver on each input.
+    variable sizings {
+        "first sizing"  {MP1 0.5 MP2 0.5 MN3 0.3 MN4 0.3 MN5 0.15 MP6 0.3}
+        "wide feedback" {MN5 0.68 MP6 1.10}
+        "as drawn"      {}
+    }
+
+    # The input inverters at half their drawn width, to show the margin by
+    # which they win the fight with the feedback devices.
+    variable weak {MPA 0.55 MNA 0.34 MPB 0.55 MNB 0.34}
 }
 
 # SCHEMATIC
@@ -44,6 +53,8 @@ proc sizing::schematic {cdl widths} {
 }
 
 # DECK
+# Each change prints the delay of Z and of ZN, -1 where an output never
+# crossed 50%, and the level of both outputs at the end of the vector.
 proc sizing::deck {corner subcircuit} {
     variable vectors
     variable hold
@@ -74,18 +85,23 @@ proc sizing::deck {corner subcircuit} {
         set z [expr {$a1 ^ $b1 ? "rise" : "fall"}]
         set zn [expr {$z eq "rise" ? "fall" : "rise"}]
         set from [expr {$step * $hold - 1e-12}]
+        set late [expr {($step + 1) * $hold - 1e-9}]
         foreach output {z zn} out [list $z $zn] {
-            lappend lines "meas tran hb_${output}_$step trig v($pin) val=[expr {$vdd / 2}] $edge=1 td=$from\
-                targ v($output) val=[expr {$vdd / 2}] $out=1 td=$from"
-            lappend lines "echo \"HB sizing $step $output \$&hb_${output}_$step\""
+            lappend lines "let hb_${output}_$step = -1" \
+                "meas tran hb_${output}_$step trig v($pin) val=[expr {$vdd / 2}] $edge=1 td=$from\
+                targ v($output) val=[expr {$vdd / 2}] $out=1 td=$from" \
+                "meas tran hb_${output}_level_$step find v($output) at=$late" \
+                "echo \"HB sizing $step $output \$&hb_${output}_$step \$&hb_${output}_level_$step\""
         }
     }
     lappend lines .endc .end ""
     join $lines \n
 }
 
-# The slowest change of a run's output, as {delay step output}.
-proc sizing::slowest {text} {
+# A run's result: {works delay step output}, with the slowest change of a
+# cell that works, or {fails {} step output} for the first output that did
+# not reach its rail within 10% of VDD.
+proc sizing::slowest {text vdd} {
     variable vectors
     set expected [expr {2 * ([llength $vectors] - 1)}]
     set worst {}
@@ -94,16 +110,21 @@ proc sizing::slowest {text} {
         if {![string match "HB sizing *" $line]} {
             continue
         }
-        if {![regexp {^HB sizing (\d+) (zn?) ([-+0-9.eE]+)$} $line -> step output delay]} {
+        if {![regexp {^HB sizing (\d+) (zn?) ([-+0-9.eE]+) ([-+0-9.eE]+)$} $line -> step output delay level]} {
             error "sizing: cannot read \"$line\""
         }
         incr count
-        if {$worst eq "" || $delay > [lindex $worst 0]} {
-            set worst [list $delay $step $output]
+        lassign [lindex $vectors $step] a b
+        set high [expr {($a ^ $b) == ($output eq "z")}]
+        if {$delay < 0 || abs($level - $high * $vdd) > 0.1 * $vdd} {
+            return [list fails {} $step $output]
+        }
+        if {$worst eq "" || $delay > [lindex $worst 1]} {
+            set worst [list works $delay $step $output]
         }
     }
     if {$count != $expected} {
-        error "sizing: $count delays, not $expected"
+        error "sizing: $count results, not $expected"
     }
     return $worst
 }
@@ -116,22 +137,43 @@ proc sizing::run {folder corner subcircuit} {
     if {$status} {
         error "sizing: ngspice failed at [dict get $corner name]: $text"
     }
-    slowest $text
+    slowest $text [dict get $corner vdd]
+}
+
+proc sizing::cell {result} {
+    lassign $result verdict delay
+    expr {$verdict eq "works" ? [format "%.0f ps" [expr {$delay * 1e12}]] : "fails"}
 }
 
 # COMMAND
+# The library's corners and those of the domino configuration, whose skewed
+# processes are where a ratioed fight is hardest.
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/char/sizing_study.tcl LIMITS CDL WORKDIR"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh scripts/char/sizing_study.tcl LIMITS DOMINO_LIMITS CDL WORKDIR"
         exit 2
     }
-    lassign $argv limits_file cdl work
-    set sizings [list "first sizing" $sizing::first "as drawn" {}]
-    foreach corner [limits::corners $limits_file] {
-        foreach {name widths} $sizings {
-            lassign [sizing::run [file join $work [dict get $corner name]] $corner [sizing::schematic $cdl $widths]] \
-                delay step output
-            puts [format "%-8s %-13s %8.1f ps  (change %d, %s)" [dict get $corner name] $name [expr {$delay * 1e12}] $step $output]
+    lassign $argv limits_file domino_file cdl work
+    set corners [limits::corners $limits_file]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach corner [limits::corners $domino_file 0] {
+        if {[dict get $corner name] ni $names} {
+            lappend corners $corner
         }
+    }
+    set header "corner"
+    foreach {name widths} $sizing::sizings {
+        append header [format " | %-14s | %-14s" $name "$name, weak"]
+    }
+    puts $header
+    foreach corner $corners {
+        set row [format "%-8s" [dict get $corner name]]
+        foreach {name widths} $sizing::sizings {
+            set folder [file join $work [dict get $corner name] [string map {" " _} $name]]
+            set strong [sizing::run $folder $corner [sizing::schematic $cdl $widths]]
+            set weak [sizing::run ${folder}_weak $corner [sizing::schematic $cdl [dict merge $widths $sizing::weak]]]
+            append row [format " | %-14s | %-14s" [sizing::cell $strong] [sizing::cell $weak]]
+        }
+        puts $row
     }
 }
