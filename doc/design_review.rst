@@ -255,10 +255,14 @@ the driver out.
    input whose driver effect the block cannot absorb is buffered inside the
    cell.
 :Status: The characteriser drives every pin from an ideal source.
-   ``make comparison`` measures the driver effect of ``hb_xor_xnor2_1`` per
-   arc and writes it into ``doc/cells.md``. The block cannot absorb it, so
-   the cell's inputs must be buffered inside the cell, which is not done
-   yet. ``hb_mux2_1`` and ``hb_booth_sel_1`` are not drawn yet.
+   ``make comparison`` measured the driver effect of the first
+   ``hb_xor_xnor2_1`` per arc at commit 3203e90: up to 88.8% more delay
+   with one cell on an extracted ``hb_inv_1``, and a failed output in every
+   case with three or four cells on it, whose feedback devices held the
+   static pin between the rails. The cell now buffers both inputs inside
+   it, and the same bench finds no input on pass-device diffusion
+   (``doc/cells.md``). ``hb_mux2_1`` and ``hb_booth_sel_1`` are measured
+   when they are drawn.
 :Pending row: ``review2:case3``
 
 Case 4. Liberty power misses energy drawn through pass inputs
@@ -327,9 +331,11 @@ block, and replaced the first rules of cases 3 and 4.
      - Characterise with ideal sources and measure the driver effect per
        arc in the comparison bench.
      - The characteriser drives every pin from an ideal source; signoff
-       arcs passes on ``hb_inv_1`` at every corner. The driver effect of
-       ``hb_xor_xnor2_1`` is in ``doc/cells.md`` from ``make comparison``;
-       the buffering it calls for is open, pending row ``review2:case3``.
+       arcs passes on ``hb_inv_1`` and ``hb_xor_xnor2_1`` at every corner.
+       The driver effect of the first ``hb_xor_xnor2_1`` was more than a
+       block can absorb, so the cell now buffers its inputs (case 3). The
+       transmission-gate cells not drawn yet stay under pending row
+       ``review2:case3``.
    * - 19
      - Passed-input energy in internal power would break signoff's energy
        comparison
