@@ -29,7 +29,7 @@ namespace eval char {
 
     # A capacitance run ends 1 ns after the input ramp and doubles its length
     # until settled, at most capacitance_passes runs (16 ns): the feedback
-    # XOR-XNOR settles in about 4 ns unloaded at ss -40 C.
+    # XOR-XNOR takes about 6 ns to switch at ss -40 C.
     variable capacitance_passes 5
 
     variable start_time 10e-12            ;# s, input edge start

@@ -70,7 +70,7 @@ One ngspice process loads the models once and runs all the grid points of one ca
 
 Internal energy is the energy drawn from VDD, less the leakage of the state before the input's 50% point and of the state after it (from the leakage run), and less VDD times the charge that entered the load where the output rises. The load's charge is integrated on the same time points as the supply's, not taken as C·VDD², so that the step error of the two integrals cancels. The settled end value of a node is never read from the run's last time point alone, because ngspice closes a run with a very short step whose currents are noise. A node has settled when it moved less than 0.1% of VDD over the last tenth of the run. An energy run that has not settled runs again, eight output slews longer each time, and fails after three runs.
 
-A capacitance run ends 1 ns after the input ramp and runs again twice as long until it has settled, at most five runs (16 ns). The feedback XOR-XNOR needs the fourth run at ss and -40 C, where it settles in about 4 ns with no load.
+A capacitance run ends 1 ns after the input ramp and runs again twice as long until it has settled, at most five runs (16 ns). The feedback XOR-XNOR needs the fourth run at ss and -40 C, where its slowest change takes about 6 ns.
 
 A cell with two outputs (`hb_xor_xnor2_1`) has a table for each output, measured with that output loaded and the other one open, and every run watches both outputs and the probes. Each output's internal power then holds the whole supply energy of the change. The kit's typical Liberty does the same for Q and Q_N of sg13g2_dfrbp_1, whose CLK tables both start at about 0.030 pJ, and signoff's arcs check passed the energy of both outputs of `hb_xor_xnor2_1`. A power tool that adds the internal power of both outputs counts that energy twice, so a block that uses only one output is estimated high.
 
