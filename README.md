@@ -45,7 +45,7 @@ Sign-off is `signoff run signoff/huddle_booth.toml` for the library and `signoff
 | `tech/` | the row template |
 | `cells/CELL/` | layout (.mag), schematic (.cdl) and description (.tcl) of each cell |
 | `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the Verilog generator, the comparison with the kit, the CI tool check |
-| `scripts/char/` | the characteriser, its step and cost studies |
+| `scripts/char/` | the characteriser, its step and cost studies, and the sizing study of `hb_xor_xnor2_1` |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts, Liberty files and Verilog models, equal to the rebuilt ones |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the signoff configurations, the locked specification limits and the pending list |

@@ -36,57 +36,61 @@ The worst delay is the rise at 2.5074 ns and 0.3 pF. The kit's sg13g2_inv_1 has 
 
 ## hb_xor_xnor2_1
 
-The cell is the feedback XOR-XNOR combination gate of the thesis ("64 x 64 Bit Multiplier Using Pass Logic", Section 5.3 and Appendix) with a restoring inverter on each output, so no pass node reaches a pin.
+The cell is the feedback XOR-XNOR combination gate of the thesis ("64 x 64 Bit Multiplier Using Pass Logic", Section 5.3 and Appendix) with a restoring inverter on each output, so no pass node reaches a pin, and an inverter on each input, so no pin reaches a pass node.
 
 | device | type | gate | between | W (um) |
 | --- | --- | --- | --- | --- |
-| MP1, MP2 | PMOS pass | A, B | XOR and B, XOR and A | 0.80 |
-| MN3, MN4 | NMOS pass | A, B | XNOR and B, XNOR and A | 0.68 |
-| MN5 | NMOS feedback | XNOR | XOR and VSS | 0.68 |
-| MP6 | PMOS feedback | XOR | XNOR and VDD | 1.10 |
+| MNA, MPA | inverter to A_N | A | | 0.68, 1.10 |
+| MNB, MPB | inverter to B_N | B | | 0.68, 1.10 |
+| MP1, MP2 | PMOS pass | A_N, B_N | XOR and B_N, XOR and A_N | 0.80 |
+| MN3, MN4 | NMOS pass | A_N, B_N | XNOR and B_N, XNOR and A_N | 0.68 |
+| MN5 | NMOS feedback | XNOR | XOR and VSS | 0.42 |
+| MP6 | PMOS feedback | XOR | XNOR and VDD | 0.68 |
 | MN7, MP7 | inverter to Z | XNOR | | 0.42, 0.68 |
 | MN8, MP8 | inverter to ZN | XOR | | 0.42, 0.68 |
 
-The pass pairs pass the inputs where that gives a strong level: the PMOS pair drives XOR high when A and B differ, and the NMOS pair drives XNOR low. When A = B the PMOS pair can only pull XOR down to a threshold above VSS, and the NMOS pair can only pull XNOR up to a threshold below VDD. The feedback devices finish both edges: MP6 pulls XNOR to VDD once XOR is low enough, and MN5 then pulls XOR to VSS. The slowest change is the one that must start this loop from a node left a threshold short of its rail, A or B falling to A = B = 0 or rising to A = B = 1. At ss and -40 C the PMOS threshold with body effect is about half of the 1.08 V supply, so MP6 starts with barely more than a threshold of gate drive. The port and pin order is A, B, Z, ZN, VDD, VSS, and the description names the internal nodes XOR and XNOR as probes.
+XOR and XNOR of A_N and B_N equal those of A and B. The pass pairs pass A_N and B_N where that gives a strong level: the PMOS pair drives XOR high when the inputs differ, and the NMOS pair drives XNOR low. When the inputs are equal the PMOS pair can only pull XOR down to a threshold above VSS, and the NMOS pair can only pull XNOR up to a threshold below VDD. The feedback devices finish both edges: MP6 pulls XNOR to VDD once XOR is low enough, and MN5 then pulls XOR to VSS. The slowest change is the one that must start this loop from a node left a threshold short of its rail. At ss and -40 C the PMOS threshold with body effect is about half of the 1.08 V supply, so MP6 starts with barely more than a threshold of gate drive. The port and pin order is A, B, Z, ZN, VDD, VSS, and the description names the internal nodes XOR and XNOR as probes.
+
+### Why the inputs are buffered
+
+The first layout (commit 9e1d550) had no input inverters: A and B fed the pass pairs directly, and its feedback devices were wide (MN5 0.68 um, MP6 1.10 um) to be fast in the cold. `make comparison` at commit 3203e90 drove the static input of each arc from an extracted `hb_inv_1` (`doc/cells.md` at commit 396c60e). With one cell on the inverter the worst arc was 80.8 ps slower than from an ideal source (+88.8%, B to Z rising at ss, 0.0186 ns and 0.001 pF). With three or four cells on one inverter the output failed in every case: when the pass device between a node and the static pin turns on, the feedback device on that node pulls the pin through it, and three of them held the pin at 0.34 V against the inverter at tt. The Liberty cannot show this, because signoff and the characteriser drive every pin from an ideal source. A cell that fails on a shared driver cannot be used in a block, so each input now has its own inverter inside the cell, and the pins load a driver with gate charge only (3.0 fF at tt, against 14.4 fF for a pin of the first layout).
+
+The fight is now between the input inverter and the feedback device it meets through a pass device, and the feedback devices are sized to lose it with margin.
 
 ### Sizing
 
-The devices were sized on the schematic with `scripts/char/sizing_study.tcl`, which runs every single-input change of A and B at each corner with a 0.1 ns input and 10 fF on each output and reports the slowest change. The widths of the pass and feedback devices were swept over the single-finger sizes that the bands hold, and each wider feedback device also loads the node that drives the other one, so the gain flattens out. The widths above were the fastest at -40 C of that sweep with one finger per device. The study's run on the committed schematic (`tclsh scripts/char/sizing_study.tcl signoff/huddle_booth.limits.toml cells/hb_xor_xnor2_1/hb_xor_xnor2_1.cdl /tmp/sizing`, commit 1e3e46c) gives:
+The devices were sized on the schematic with `scripts/char/sizing_study.tcl`, which runs every single-input change of A and B with a 0.1 ns input and 10 fF on each output and reports the slowest change. It runs at the library's corners and at the skewed corners of the domino configuration, where a ratioed fight is hardest, and it runs each sizing again with the input inverters at half width ("weak" below), which shows whether the inverters win with a margin of two. The run `tclsh scripts/char/sizing_study.tcl signoff/huddle_booth.limits.toml signoff/huddle_booth_domino.limits.toml cells/hb_xor_xnor2_1/hb_xor_xnor2_1.cdl /tmp/sizing` at commit 3f9ed1a printed the slowest change at each corner:
 
-| corner | first sizing of the design review | as drawn |
-| --- | --- | --- |
-| tt, 1.20 V, 25 C | 492 ps | 312 ps |
-| ss, 1.08 V, 125 C | 981 ps | 587 ps |
-| ss, 1.08 V, -40 C | 7,954 ps | 3,400 ps |
+| corner | first sizing | first sizing, weak | wide feedback | wide feedback, weak | as drawn | as drawn, weak |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.20 V, 25 C | 553 ps | 569 ps | 379 ps | fails | 427 ps | 445 ps |
+| ss, 1.08 V, 125 C | 1,074 ps | 1,101 ps | 686 ps | fails | 779 ps | 803 ps |
+| ss, 1.08 V, -40 C | 8,285 ps | 8,349 ps | 3,657 ps | fails | 4,393 ps | 4,412 ps |
+| fs, 1.32 V, 125 C | 335 ps | 350 ps | 335 ps | fails | 275 ps | 372 ps |
+| sf, 1.08 V, -40 C | 2,372 ps | 2,404 ps | 1,476 ps | fails | 1,775 ps | 1,786 ps |
+| ff, 1.32 V, 125 C | 213 ps | 227 ps | 469 ps | fails | 189 ps | 403 ps |
 
-The first sizing is that of finding 2 (PMOS pass 0.5 um, NMOS pass 0.3 um, feedback NMOS 0.15 um, feedback PMOS 0.3 um) with the output inverters as drawn. In both the slowest change is A falling to A = B = 0 (Z falling), and the cold corner stays 5.8 times slower than ss at 125 C as drawn. The price is input load: the wide feedback devices fight the pass pair at the start of every change, and that charge comes from the input. A's charge over swing is 14.4 fF at tt in the Liberty, against 5.7 fF for A of the kit's sg13g2_xor2_1.
+The first sizing is that of finding 2 (PMOS pass 0.5 um, NMOS pass 0.3 um, feedback NMOS 0.15 um, feedback PMOS 0.3 um), and the wide feedback is that of the first layout. The wide feedback is the fastest in the cold, but with half-width input inverters it fails at every corner, so its inverters win by less than a factor of two. The drawn feedback devices give that margin at every corner and cost 20% at ss and -40 C against the wide ones. The first sizing is nearly twice as slow again in the cold. The pass devices were sized on the first layout's schematic over the single-finger widths that the bands hold, and kept.
 
 ### Layout
 
-The cell is eleven sites wide (5.28 um) and uses Metal1 only. From left to right it holds the inverter to Z, the feedback pair, the pass pairs and the inverter to ZN. MP6 and MN5 share one poly column, cut in the gap between the bands: the upper gate is tied by a GatPoly strip to the XOR contacts, the lower gate by a strip to the gate of the inverter to Z. XOR runs on Metal1 track 6 and XNOR on tracks 1 and 5, and the inputs cross each other in the pass pairs on tracks 2 (B) and 4 (A). The p-diffusion stays 0.18 um inside the cell edges, because Magic grows pSD 0.18 um around it and the cell must not put pSD into a neighbour such as `hb_tap`. The pin access points are in `doc/template.md`.
+The cell is thirteen sites wide (6.24 um) and uses Metal1 only. From left to right it holds the inverter to Z, the feedback pair, two routing columns, the input inverter of B, the pass pairs, the input inverter of A and the inverter to ZN. The input inverters share their outputs with the outer diffusions of the pass pairs and their supplies with the neighbouring devices. MP6 and MN5 share one poly column, cut in the gap between the bands: the upper gate is tied by a GatPoly strip to the XOR contacts, the lower gate by a strip to the gate of the inverter to Z. XOR leaves the pass pairs on Metal1 track 5 in both directions, which passes the VDD contacts on track 6. XNOR leaves them on track 1, climbs to track 2 beside the input inverter of B to pass its VSS contact, and climbs to track 5 in the first routing column. A_N and B_N cross each other in the pass pairs on tracks 4 and 2. The inverter to ZN takes XOR through a gate contact below its PMOS. The p-diffusion stays 0.18 um inside the cell edges, because Magic grows pSD 0.18 um around it and the cell must not put pSD into a neighbour such as `hb_tap`. The pin access points are in `doc/template.md`.
 
 ### Timing and power
 
-From the committed Liberty files, made at commit 3f7ad45. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
+From the committed Liberty files, made at commit 1953a74. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
 
 | corner | A, B capacitance | leakage, mean | A to Z at 0.0966 ns and 23.4 fF, rise and fall | A to ZN at the same point, rise and fall | worst delay in the tables |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 25 C | 14.4, 14.3 fF | 198 pW | 211 ps, 404 ps | 425 ps, 218 ps | 2.81 ns |
-| ss, 1.08 V, 125 C | 13.5, 13.4 fF | 1,180 pW | 301 ps, 767 ps | 780 ps, 321 ps | 3.62 ns |
-| ss, 1.08 V, -40 C | 12.8, 12.8 fF | 6.09 pW | 295 ps, 4,147 ps | 3,943 ps, 314 ps | 6.20 ns |
+| tt, 1.20 V, 25 C | 3.02, 2.96 fF | 287 pW | 275 ps, 570 ps | 579 ps, 290 ps | 2.32 ns |
+| ss, 1.08 V, 125 C | 2.90, 2.84 fF | 1,645 pW | 414 ps, 1,065 ps | 1,078 ps, 446 ps | 3.28 ns |
+| ss, 1.08 V, -40 C | 2.90, 2.84 fF | 9.29 pW | 404 ps, 6,017 ps | 5,667 ps, 437 ps | 8.00 ns |
 
-The worst delay is A to Z rising at tt and B to ZN falling at ss, both at 2.5074 ns and 0.3 pF. At ss and -40 C it is B to Z falling at 0.0186 ns and 0.3 pF, and every fall of Z and rise of ZN at that corner carries the 4 ns of the feedback loop. B gives the same figures as A within 2%. The kit's sg13g2_xor2_1 leaks 185 pW at tt.
+The worst delay is A to Z rising at tt and A to ZN falling at ss, both at 2.5074 ns and 0.3 pF. At ss and -40 C it is B to Z falling at 0.0186 ns and 0.3 pF, and every fall of Z and rise of ZN at that corner carries the 6 ns of the feedback loop. B gives the same figures as A within 3%. The kit's sg13g2_xor2_1 has 5.7 fF on A and leaks 185 pW at tt. `doc/comparison.md` sets energy and delay beside the kit's cells.
 
-The rails bench (`benches/rails.sp`) holds each of the four input vectors 50 ns, entering each from every other one, and reads XOR and XNOR 1 ns before the next change against the rail that the inputs call for. `signoff sim signoff/huddle_booth.toml rails` at commit 413a87e printed `hb_xor_xnor2_1_pct` = 0.0057 at tt, 0.0014 at ss and 0.0012 at ss -40 C, against the limit of 5% of VDD. For a copy of the cell with the feedback NMOS MN5 removed the bench prints over 50% at tt, because nothing then pulls XOR down at A = B = 1, and a test in `tests/rails.test` holds it to that.
+The rails bench (`benches/rails.sp`) holds each of the four input vectors 50 ns, entering each from every other one, and reads XOR and XNOR 1 ns before the next change against the rail that the inputs call for. `signoff sim signoff/huddle_booth.toml rails` at commit 9430b49 printed `hb_xor_xnor2_1_pct` = 0.0030 at tt, 0.0014 at ss and 0.0014 at ss -40 C, against the limit of 5% of VDD. For a copy of the cell with the feedback NMOS MN5 removed the bench prints over 50% at tt, because nothing then pulls XOR down at A = B = 1, and a test in `tests/rails.test` holds it to that.
 
-## Rules for cells not drawn yet
-
-These rules bind the cells when they are drawn. The cases behind them are in the project's design review.
-
-- Domino cells (`hb_domino_and2_1`, `hb_domino_sel_1`). Every data pin has a setup constraint to CLK rising for its falling edge. A hold constraint to CLK falling is given only if it has a physical basis in the footed gate. The Verilog model holds an output of 1 until CLK falls, as the footed gate does. The block documentation states when X and Y may change relative to CLK. The domino hold, keeper and evaluate figures are also judged at the fs_hot, sf_cold and ff_hot corners in the configuration `signoff/huddle_booth_domino.toml`.
-- Cells with an input on transmission-gate diffusion (`hb_mux2_1`, `hb_booth_sel_1`, and `hb_xor_xnor2_1` above). They are characterised from ideal sources like every other cell, and their internal power is their own supply energy. For each arc that charges an output through a passed input, this note gives the delay with that input driven by an extracted `hb_inv_1` against the ideal source, and the energy that the passed input's source delivers. An input whose driver effect the block cannot absorb is buffered inside the cell.
-
-## Driver effect of passed inputs
+### Driver effect
 
 <!-- driver effect: generated by scripts/compare.tcl, do not edit by hand -->
 Figures from `tclsh scripts/compare.tcl -jobs 8 signoff/huddle_booth.limits.toml build/compare doc/comparison.md doc/cells.md` at commit `3f9ed1a`.

@@ -14,6 +14,7 @@ tclsh scripts/char/characterise.tcl -jobs 8 signoff/huddle_booth.limits.toml bui
 | `liberty.tcl` | the Liberty writer and a reader for Liberty files |
 | `characterise.tcl` | the command |
 | `step_study.tcl`, `cost_study.tcl` | the step and cost studies quoted below and in `doc/ci_budget.md` |
+| `sizing_study.tcl` | the sizing study of `hb_xor_xnor2_1`, quoted in `doc/cells.md` |
 
 ## Cell descriptions
 
