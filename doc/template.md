@@ -69,30 +69,35 @@ The inverter keeps the kit's width. Source contact, gate and drain contact need 
 
 ## Seven or eight tracks
 
-The seven-track row is kept only if its cells are smaller than an eight-track draw of the same cells. We drew `hb_inv_1` and `hb_xor_xnor2_1` on an eight-track template (3.36 um, with this row's rails, pin-track rule and band widths) with the devices of the library's schematics, each as narrow as we could route it. The template, the cells and their build are in `study/eight_tracks/`, whose README describes them.
+The seven-track row is kept only if its cells are smaller than an eight-track draw of the same cells. We drew `hb_inv_1` and `hb_xor_xnor2_1` on an eight-track template (3.36 um, with this row's rails, pin-track rule and band widths) with the devices of the library's schematics, each as narrow as we could route it. The XOR-XNOR is the buffered cell, with its input inverters and fourteen devices. The template, the cells and their build are in `study/eight_tracks/`, whose README describes them.
 
 | cell | row | size (um) | area (um2) | measured by |
 | --- | --- | --- | --- | --- |
 | `hb_inv_1` | seven tracks | 1.44 x 2.94 | 4.2336 | library run |
 | `hb8_inv_1` | eight tracks | 1.44 x 3.36 | 4.8384 | study run |
 | sg13g2_inv_1 | kit, nine tracks | 1.44 x 3.78 | 5.4432 | kit LEF |
-| `hb_xor_xnor2_1` | seven tracks | 5.28 x 2.94 | 15.5232 | library run |
-| `hb8_xor_xnor2_1` | eight tracks | 4.32 x 3.36 | 14.5152 | study run |
-| `hb8_xor_xnor2_1_seven_routing` | eight tracks | 4.80 x 3.36 | 16.1280 | study run |
+| `hb_xor_xnor2_1` | seven tracks | 6.24 x 2.94 | 18.3456 | library run |
+| `hb8_xor_xnor2_1` | eight tracks | 4.80 x 3.36 | 16.1280 | study run |
 | sg13g2_xor2_1 and sg13g2_xnor2_1 | kit, nine tracks | 2 x 3.84 x 3.78 | 29.0304 | kit LEF |
 
-Both runs were made at commit 2b2006b, and every size comes from the awk command above.
+Both runs were made at commit 1a26e5a, which holds main at c1299d4 with the thirteen-site `hb_xor_xnor2_1` of bfca884, and every size comes from the awk command above.
 
-- Library run: `make layout`, then `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs, and reported `hb_inv_1.area_um2` = 4.2336 and `hb_xor_xnor2_1.area_um2` = 15.523. The sizes are those of `lef/*.lef`.
-- Study run: `make -f study/eight_tracks/Makefile signoff`, which builds the study's GDS and LEF and runs `signoff run build/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs for every study cell, and reported `hb8_inv_1.area_um2` = 4.8384, `hb8_xor_xnor2_1.area_um2` = 14.515 and `hb8_xor_xnor2_1_seven_routing.area_um2` = 16.128. The sizes are those of `build/eight_tracks/lef/*.lef`.
+- Library run: `make layout`, then `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs, and reported `hb_inv_1.area_um2` = 4.2336 and `hb_xor_xnor2_1.area_um2` = 18.346. The sizes are those of `lef/*.lef`.
+- Study run: `make -f study/eight_tracks/Makefile signoff`, which builds the study's GDS and LEF and runs `signoff run build/eight_tracks/eight_tracks.toml --only drc,abutment,lvs`. It passed drc, abutment and lvs for every study cell (14 devices and 6 ports match in `hb8_xor_xnor2_1`), and reported `hb8_inv_1.area_um2` = 4.8384 and `hb8_xor_xnor2_1.area_um2` = 16.128. The sizes are those of `build/eight_tracks/lef/*.lef`.
 
-Eight tracks gives the smaller XOR-XNOR: nine sites against eleven, 6.5% less area, which is the area of the kit's sg13g2_xor2_1 alone for both outputs. Seven tracks gives the smaller inverter, by 12.5% at the same width. The row height is therefore reopened.
+Eight tracks gives the smaller XOR-XNOR: ten sites against thirteen, 12.1% less area. Seven tracks gives the smaller inverter, by 12.5% at the same width. Neither height wins both cells, so the row height stays reopened.
 
 The inverter is three sites at either height, because its width is set along the row by contact, gate and contact with Act.b to the neighbours.
 
-The diffusion of the XOR-XNOR alone needs 4.08 um, because each band holds five gates in three chains, eight contacted diffusions at a pitch of 0.51 um. The rest of the width is Metal1 routing between the bands. In the seven-track cell XNOR climbs and XOR descends in two Metal1 columns beside the pass pairs, and XOR descends in a third column to the inverter to ZN, which brings the cell to 5.28 um. At eight tracks the gap between the bands is 1.04 um and holds gate contacts at two heights, y = 1.26 and 1.74. XOR and XNOR then enter the gap through one shared column. At the feedback pair XNOR runs in GatPoly at y = 1.26 under the Metal1 of XOR, which contacts the gate of MP6 at y = 1.74 directly above. XOR reaches the gate of the inverter to ZN through a contact above that inverter's PMOS. The cell thus adds a single column of 0.17 um to its diffusion. With the seven-track cell's routing the eight-track cell takes ten sites (`hb8_xor_xnor2_1_seven_routing`), more area than at seven tracks. The nine-site routing does not carry over to seven tracks, where Cnt.e admits gate-contact centres only between y = 1.17 and 1.35. We did not draw a seven-track version of it.
+Each band of the XOR-XNOR holds seven gates in two chains, nine contacted diffusions at a pitch of 0.51 um, which needs 4.38 um. The middle diffusion of each pass pair lies between the straps of A_N and B_N, and beyond each strap lies the supply contact of an input inverter, so XNOR and XOR can only leave along the edge of their band. At eight tracks the gap between the bands is 1.04 um and the ten-site cell routes as follows:
+
+- XNOR runs under the B_N contact along the bottom of the cell and rises in one Metal1 column beside the B inverter. This column adds 0.17 um to the NMOS band.
+- XOR runs through the middle of the PMOS band, over the B_N contact at the bottom of the band and under the VDD contact of the B inverter at its top, and needs no column. It enters the gate of MP6 through a contact above that PMOS, and the gate carries it in GatPoly along the top of the cell to the inverter to ZN.
+- The inputs cross inside the pass pairs with gate contacts at y = 1.26 and 1.74, 0.48 um apart, so that the wire of each input passes over the contact of the other.
+
+With 0.105 um of n-diffusion and 0.18 um of p-diffusion to each cell side, the NMOS band needs 4.76 um and the PMOS band 4.77 um, which fits ten sites (4.80 um). The PMOS band spends 0.03 um to keep the tall diffusion under the VDD contact of the B inverter at Gat.d from the gate of the inverter to Z. Where both bands are full, the seven-track gap of 0.62 um admits gate-contact centres from y = 1.17 to 1.35 only, so the crossing does not carry over as drawn. We did not draw a seven-track version of the ten-site arrangement, so whether another seven-track arrangement needs fewer than thirteen sites is open.
 
 Two points weigh on the decision:
 
-- The nine-site cell keeps the PMOS at each side low in its band and lets the pSD that Magic grows around it cross the cell side, by 0.075 um on the Z side. signoff's abutment check accepts this. `hb_xor_xnor2_1` instead keeps all p-diffusion 0.18 um inside the cell edges. Under that rule the nine-site arrangement, whose p-diffusion spans 4.04 um, needs 4.40 um and so ten sites (16.128 um2), and seven tracks would be smaller by 3.75%.
+- Both XOR-XNOR cells keep all p-diffusion 0.18 um inside the cell edges, so the pSD that Magic grows stays in the cell at either height and the areas compare under the same rule.
 - Only these two cells were compared. The pass-logic cells not drawn yet may favour either height.
