@@ -89,7 +89,7 @@ Eight tracks gives the smaller XOR-XNOR: ten sites against thirteen, 12.1% less 
 
 The inverter is three sites at either height, because its width is set along the row by contact, gate and contact with Act.b to the neighbours.
 
-Each band of the XOR-XNOR holds seven gates in two chains, nine contacted diffusions at a pitch of 0.51 um, which needs 4.38 um. The middle diffusion of each pass pair lies between the straps of A_N and B_N, and beyond each strap lies the supply contact of an input inverter, so XNOR and XOR can only leave along the edge of their band. At eight tracks the gap between the bands is 1.04 um and the ten-site cell routes as follows:
+Each band of the XOR-XNOR holds seven gates in two chains, nine contacted diffusions at a pitch of 0.51 um, which needs 4.38 um. The middle diffusion of each pass pair lies between the straps of A_N and B_N, and beyond each strap lies the supply contact of an input inverter, so XNOR and XOR can only leave inside their own band, past the contact of a strap and then past a supply contact. At eight tracks the gap between the bands is 1.04 um and the ten-site cell routes as follows:
 
 - XNOR runs under the B_N contact along the bottom of the cell and rises in one Metal1 column beside the B inverter. This column adds 0.17 um to the NMOS band.
 - XOR runs through the middle of the PMOS band, over the B_N contact at the bottom of the band and under the VDD contact of the B inverter at its top, and needs no column. It enters the gate of MP6 through a contact above that PMOS, and the gate carries it in GatPoly along the top of the cell to the inverter to ZN.
