@@ -40,12 +40,12 @@ Each signal pin covers a crossing of a vertical track with a pin track where a V
 | `hb_inv_1` | Y | (1.20, 0.84), (1.20, 1.26), (1.20, 1.68), (1.20, 2.10) |
 | `hb_tie` | HI | (0.72, 1.68) |
 | `hb_tie` | LO | (1.20, 0.84) |
-| `hb_xor_xnor2_1` | A | (3.12, 1.68), (3.60, 1.68) |
-| `hb_xor_xnor2_1` | B | (2.64, 0.84), (3.12, 0.84) |
+| `hb_xor_xnor2_1` | A | (5.04, 1.26) |
+| `hb_xor_xnor2_1` | B | (2.64, 1.26) |
 | `hb_xor_xnor2_1` | Z | (0.24, 1.68) |
-| `hb_xor_xnor2_1` | ZN | (5.04, 1.68) |
+| `hb_xor_xnor2_1` | ZN | (6.00, 1.68) |
 
-Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap. The output straps of `hb_xor_xnor2_1` lie between vertical tracks, so each carries a short Metal1 tab on track 4 out to the nearest track at the cell edge.
+Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap. The output straps of `hb_xor_xnor2_1` lie between vertical tracks, so each carries a short Metal1 tab on track 4 out to the nearest track at the cell edge, and each input's gate contact carries a short bar on track 3 out to the nearest track beside it.
 
 ## Cell areas
 
@@ -62,8 +62,9 @@ awk '/^(MACRO|SITE)/ {m = $2} /^ *SIZE/ {printf "%-14s %5.2f x %4.2f um %7.4f um
 | `hb_tie` | 1.92 x 2.94 | 5.6448 | sg13g2_tiehi + sg13g2_tielo | 2 x 1.92 x 3.78 | 14.5152 | 0.39 |
 | `hb_fill_1` | 0.48 x 2.94 | 1.4112 | sg13g2_fill_1 | 0.48 x 3.78 | 1.8144 | 0.78 |
 | `hb_tap` | 0.96 x 2.94 | 2.8224 | none (the kit ties the wells in every cell) | | | |
+| `hb_xor_xnor2_1` | 6.24 x 2.94 | 18.3456 | sg13g2_xor2_1 + sg13g2_xnor2_1 | 2 x 3.84 x 3.78 | 29.0304 | 0.63 |
 
-signoff's lvs check reports the same four areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures.
+signoff's lvs check reports the same five areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures.
 
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
