@@ -30,12 +30,14 @@ test char-1.1 {the slowest state is picked at each point, and the order flips} -
 
 test char-1.2 {the same states listed the other way round give the same pick} -body {
     char::slowest [candidates 1 {25e-12 30e-12 35e-12} 0 {20e-12 30e-12 40e-12}]
-} -result {0 1 1 1 2 0}
+} -result {0 1 1 0 2 0}
 
-test char-1.3 {a tie goes to the first state listed} -body {
+test char-1.3 {a tie goes to the state that sorts first, whichever finished first} -body {
     list [dict get [char::slowest [candidates a {30e-12} b {30e-12}]] 0] \
-        [dict get [char::slowest [candidates b {30e-12} a {30e-12}]] 0]
-} -result {a b}
+        [dict get [char::slowest [candidates b {30e-12} a {30e-12}]] 0] \
+        [dict get [char::slowest [candidates 1 {30e-12} 0 {30e-12}]] 0] \
+        [dict get [char::slowest [candidates 10 {30e-12} 2 {30e-12}]] 0]
+} -result {a a 0 2}
 
 # STEP ACCURACY RULE
 test char-3.1 {at 100 ps the allowance is 1%} -body {

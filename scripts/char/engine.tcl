@@ -526,10 +526,13 @@ proc char::Points {job found} {
 
 # PICKING STATES
 # Given candidate -> index -> {delay slew}, returns index -> candidate, the
-# slowest candidate at each point; the first listed wins a tie.
+# slowest candidate at each point. A tie goes to the candidate that sorts
+# first: ngspice prints six digits, so two cases can tie exactly, and the
+# order in which their runs finish must not decide.
 proc char::slowest {candidates} {
     set chosen [dict create]
-    dict for {candidate points} $candidates {
+    foreach candidate [lsort -dictionary [dict keys $candidates]] {
+        set points [dict get $candidates $candidate]
         dict for {index values} $points {
             set delay [lindex $values 0]
             if {![dict exists $chosen $index] || $delay > [dict get $best $index]} {
