@@ -78,7 +78,7 @@ The cell is thirteen sites wide (6.24 um) and uses Metal1 only. From left to rig
 
 ### Timing and power
 
-From the committed Liberty files, made at commit 1953a74. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
+From the committed Liberty files, made at commit d6bdb7b. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
 
 | corner | A, B capacitance | leakage, mean | A to Z at 0.0966 ns and 23.4 fF, rise and fall | A to ZN at the same point, rise and fall | worst delay in the tables |
 | --- | --- | --- | --- | --- | --- |
