@@ -54,7 +54,7 @@ The Liberty files follow the kit's conventions, so that both libraries time alik
 
 The arcs come from the functions. For an output and an input, each state of the other inputs of the cell in which a change of that input changes the output is a sensitising side state, and it gives one case for each input edge. An input outside the output's function still sets internal nodes, so it is part of the side state. The timing sense is positive or negative unate where every side state agrees, and non-unate otherwise.
 
-Every case runs at every grid point, and each table entry is the slowest case at that point, by delay. The transition and internal energy of the entry come from the same case. ngspice prints six digits, so two cases can tie exactly; the tie goes to the case listed first, never to the one whose run finished first, so that the tables do not depend on the load on the machine. Before that rule, one energy entry of `hb_xor_xnor2_1` moved by 20% between two builds of the same commit.
+Every case runs at every grid point, and each table entry is the slowest case at that point, by delay. The transition and internal energy of the entry come from the same case. ngspice prints six digits, so two cases can tie exactly. The tie goes to the case listed first, never to the one whose run finished first, so that the tables do not depend on the load on the machine. Before that rule, one energy entry of `hb_xor_xnor2_1` moved by 20% between two builds of the same commit.
 
 A coarse pass that drops cases more than 5% faster than the slowest was built and measured on three kit cells, and taken out again. At a quarter ramp and a quarter output edge per step, its delays were up to 4.9% off the fine ones, and the error was not shared between the cases at a point. On sg13g2_xor2_1 at ss, 1.263 ns and 0.18 pF, two cases were 0.5% apart coarse and 5% apart fine. A 5% discard on such figures is not sound. The pass also cost more than it saved: a coarse run costs about 0.55 of a fine one, and it dropped 37% of the case-points on sg13g2_xor2_1, 14% on sg13g2_mux2_1 and about a third on sg13g2_mux4_1. The stand-ins of the cost study (`tclsh scripts/char/cost_study.tcl /tmp/cost 8`, 2026-12-19) took 3,695 core-seconds with it, at commit f6b3561, and 2,740 without, at commit 711888e. The case-point shares come from the same cells run alone at ss.
 
