@@ -22,7 +22,7 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 COMPARED := hb_xor_xnor2_1
 COMPARISON := scripts/compare.tcl $(foreach name,engine cell limits,scripts/char/$(name).tcl) scripts/tcl_file.tcl
 
-.PHONY: all layout extract characterise verilog views comparison test own-tests signoff signoff-domino clean
+.PHONY: all layout extract characterise verilog views comparison test own-tests kit-extract signoff signoff-domino clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -105,8 +105,12 @@ test: all
 	cat signoff/pending; \
 	exit $$status
 
-own-tests: $(KIT_EXTRACTED)
+# The comparison's tests simulate kit cells, extracted in a stage of their own.
+own-tests:
+	@$(STAGE) "signoff extract of kit cells" $(MAKE) --no-print-directory kit-extract
 	@$(STAGE) "own tests" tclsh tests/all.tcl
+
+kit-extract: $(KIT_EXTRACTED)
 
 signoff: all
 	@$(STAGE) "signoff run" signoff run signoff/huddle_booth.toml
