@@ -1,34 +1,37 @@
 # CI time
 
-Every stage of `make test` prints its elapsed time, and `.ci/run` adds its own tool check. The figures below come from two runs of `.ci/run` on fresh clones of commit 5f6bf87 on 2026-12-19, with an empty HOME: one on all eight cores of the machine, and one under `taskset -c 0,1 .ci/run` on two. Both ended with exit status 0 and both signoff verdicts OPEN.
+Every stage of `make test` prints its elapsed time, and `.ci/run` adds its own tool check. The figures below come from two runs of `.ci/run` on fresh clones of commit 59f3c56 on 2026-12-19, with an empty HOME: one on all eight cores of the machine, and one under `taskset -c 0,1 .ci/run` on two. Both ended with exit status 0, "517 passed, 0 failed" and both signoff verdicts OPEN.
 
 | stage | budget, 2 cores | measured, 2 cores | budget, 8 cores | measured, 8 cores |
 | --- | --- | --- | --- | --- |
 | tool check and install | 1 min | 0.0 s | 1 min | 0.0 s |
-| GDS, LEF and site LEF | 1 min | 1.7 s | 1 min | 0.5 s |
-| `signoff extract` of every cell | 1 min | 1.8 s | 1 min | 1.5 s |
-| characterisation at three corners | 40 min | 5.2 s | 10 min | 2.0 s |
+| GDS, LEF and site LEF | 1 min | 1.2 s | 1 min | 0.6 s |
+| `signoff extract` of every cell | 1 min | 1.4 s | 1 min | 0.9 s |
+| characterisation at three corners | 40 min | 90.6 s | 10 min | 22.4 s |
 | Liberty and Verilog | 1 min | 0.0 s | 1 min | 0.0 s |
-| own tests | 3 min | 6.6 s | 2 min | 5.9 s |
+| own tests, with `signoff extract` of the kit cells they simulate | 3 min | 25.0 s | 2 min | 18.0 s |
 | block: netlist, OpenROAD, GDS, Icarus | 10 min | not built yet | 5 min | not built yet |
-| `signoff run` of the library | 45 min | 23.6 s | 18 min | 10.3 s |
-| `signoff run` of the domino corners | 6 min | 0.9 s | 2 min | 0.9 s |
-| total | 108 min | 40.0 s | 41 min | 21.3 s |
+| `signoff run` of the library | 45 min | 26.5 s | 18 min | 9.4 s |
+| `signoff run` of the domino corners | 6 min | 0.6 s | 2 min | 0.5 s |
+| total | 108 min | 145.5 s | 41 min | 52.0 s |
 
-The budgets are the architecture's, in which the two-core column binds. The characteriser writes the Liberty files itself, so "Liberty and Verilog" times the Verilog alone. The domino configuration has no cell drawn yet, so its stage only reads its files.
+The budgets are the architecture's, in which the two-core column binds. The characteriser writes the Liberty files itself, so "Liberty and Verilog" times the Verilog alone. The own tests take 2.0 s and 1.1 s of their row to extract three kit cells for the comparison's tests, a stage of its own in the log. The domino configuration has no cell drawn yet, so its stage only reads its files. The totals are the wall time of `.ci/run`. At commit 5f6bf87, before `hb_xor_xnor2_1`, the same runs took 40.0 s and 21.3 s.
 
 ## Characteriser cost
 
-One ngspice process runs every grid point of one case of an arc. In the eight-core run above, the characterisation of the four cells cost, for each corner:
+One ngspice process runs every grid point of one case of an arc. In the eight-core run above (`build/char/cost.txt`), the characterisation of the five cells cost, for each corner:
 
 | cell | runs | seconds of ngspice | per run |
 | --- | --- | --- | --- |
-| `hb_inv_1`, delay | 100 (2 tables of 49, and 2 refinement runs) | 1.39 to 1.46 s | 0.014 s |
-| `hb_inv_1`, energy | 98 | 1.08 to 1.22 s | 0.011 to 0.012 s |
-| `hb_inv_1`, capacitance and leakage | 2 processes | 0.30 to 0.39 s | |
-| `hb_tie`, `hb_tap`, `hb_fill_1`, leakage | 1 process each | 0.16 to 0.19 s each | |
+| `hb_inv_1`, delay | 100 (2 tables of 49, and 2 refinement runs) | 0.84 to 0.91 s | 0.008 to 0.009 s |
+| `hb_inv_1`, energy | 98 | 0.61 to 0.65 s | 0.006 to 0.007 s |
+| `hb_inv_1`, capacitance and leakage | 2 processes | 0.29 to 0.34 s | |
+| `hb_tie`, `hb_tap`, `hb_fill_1`, leakage | 1 process each | 0.11 to 0.17 s each | |
+| `hb_xor_xnor2_1`, delay | 784 to 792 (16 cases of 49, and refinement runs) | 30.4 s (tt), 33.4 s (ss), 49.8 s (ss_cold) | 0.038, 0.043, 0.064 s |
+| `hb_xor_xnor2_1`, energy | 396 to 400 | 14.9 to 17.2 s | 0.038 to 0.043 s |
+| `hb_xor_xnor2_1`, capacitance and leakage | 3 to 9 processes | 0.6 to 2.8 s | |
 
-That is 2.8 to 3.1 s of ngspice a corner for the inverter and about 0.5 s for the other three cells, about 10.5 s in all, finished in 1.9 s of wall time on eight workers and 5.2 s on two. Most of a leakage process is the 0.12 to 0.15 s that ngspice takes to load the models. With 33 jobs, most of them short, eight workers are seldom all busy, which is why the stage took 2.6 times as long on two cores and not four times.
+That is 167 core-seconds at three corners for `hb_xor_xnor2_1` and about 6 for the other four cells, 173 in all, finished in 22.2 s of wall time on eight workers and 90.5 s on two. The cold corner costs the XOR-XNOR most: its delay runs wait 4 to 8 ns for the feedback loop, and its capacitance runs need four lengths each to settle. The runs of the inverter cost less than at commit 5f6bf87 (0.014 s a delay run then), which we put down to a machine less loaded by other jobs, since the engine's runs did not change.
 
 ## Projection for the first release
 
@@ -55,6 +58,8 @@ The runs of each planned cell follow from its function: every sensitising case o
 | `hb_domino_and2_1` | 7 | 294 | 294 | 72 |
 | `hb_domino_sel_1` | 21 | 3,528 | 588 | 1,217 |
 | first release | | | | 9,904 |
+
+`hb_xor_xnor2_1` is now drawn, with 14 devices, and measured 167 core-seconds against the 181 projected here for 12 devices. Its cold corner alone took 70 of them (0.064 s a delay run against the stand-in's 0.040 s), because the feedback loop sets the length of every run. Cells with the same loop, `hb_comp42_1` above all, may cost more in the cold than the stand-ins say.
 
 The first release projects to 9,904 core-seconds, 165 core-minutes: 20.6 minutes on eight cores against the 10 of the budget, and 82.5 minutes on two against 40. It is over by a factor of 2.1 on both. The issue that asked for the projection set 12 minutes on eight cores; the architecture's later budget, after the finding on the two-core column, sets 10, and we follow the architecture. Within the whole CI, the eight-core total would be about 52 minutes, inside the 60 minutes that CI may take today, but the two-core total would be about 150 minutes, past the 110.
 
