@@ -31,7 +31,7 @@ One ngspice process runs every grid point of one case of an arc. In the eight-co
 | `hb_xor_xnor2_1`, energy | 396 to 400 | 14.9 to 17.2 s | 0.038 to 0.043 s |
 | `hb_xor_xnor2_1`, capacitance and leakage | 3 to 9 processes | 0.6 to 2.8 s | |
 
-That is 167 core-seconds at three corners for `hb_xor_xnor2_1` and about 6 for the other four cells, 173 in all, finished in 22.2 s of wall time on eight workers and 90.5 s on two. The cold corner costs the XOR-XNOR most: its delay runs wait 4 to 8 ns for the feedback loop, and its capacitance runs need four lengths each to settle. The runs of the inverter cost less than at commit 5f6bf87 (0.014 s a delay run then), although its decks did not change. We have not found why. The projection below rests on the cost study's own run.
+That is 167 core-seconds at three corners for `hb_xor_xnor2_1` and about 6 for the other four cells, 173 in all, finished in 22.2 s of wall time on eight workers and 90.5 s on two. The cold corner costs the XOR-XNOR most, because its slowest delay runs wait 6 to 8 ns for the feedback loop and its capacitance runs need four lengths each to settle. The runs of the inverter cost less than at commit 5f6bf87 (0.014 s a delay run then), although its decks did not change. We have not found why. The projection below rests on the cost study's own run.
 
 ## Projection for the first release
 
