@@ -44,9 +44,10 @@ later step, the row says so and names its row in ``signoff/pending``.
        for it.
      - Now. Signoff logic, liberty, arcs and the spec row
        ``rail_xor_xnor2`` at ``ss_cold`` on ``hb_xor_xnor2_1``, whose
-       feedback devices were sized with ``scripts/char/sizing_study.tcl``:
-       3.40 ns as drawn against 7.95 ns with the first sizing at ss -40 C on
-       the schematic (``doc/cells.md``).
+       feedback devices were sized with ``scripts/char/sizing_study.tcl``
+       for speed in the cold and for margin over its input inverters: 4.39
+       ns as drawn against 8.29 ns with the first sizing at ss -40 C on the
+       schematic (``doc/cells.md``).
    * - 3
      - The block GDS would not carry the pSD band
      - high

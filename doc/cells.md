@@ -97,3 +97,10 @@ Figures from `tclsh scripts/compare.tcl -jobs 8 signoff/huddle_booth.limits.toml
 
 No input of `hb_xor_xnor2_1` feeds pass-device diffusion in its extracted netlist: each pin reaches only gates, so a real driver sees the gate load that the Liberty's pin capacitance gives, and there is no driver effect to measure.
 <!-- end of driver effect -->
+
+## Rules for cells not drawn yet
+
+These rules bind the cells when they are drawn. The cases behind them are in the project's design review.
+
+- Domino cells (`hb_domino_and2_1`, `hb_domino_sel_1`). Every data pin has a setup constraint to CLK rising for its falling edge. A hold constraint to CLK falling is given only if it has a physical basis in the footed gate. The Verilog model holds an output of 1 until CLK falls, as the footed gate does. The block documentation states when X and Y may change relative to CLK. The domino hold, keeper and evaluate figures are also judged at the fs_hot, sf_cold and ff_hot corners in the configuration `signoff/huddle_booth_domino.toml`.
+- Cells with an input on transmission-gate diffusion (`hb_mux2_1`, `hb_booth_sel_1`). They are characterised from ideal sources like every other cell, and their internal power is their own supply energy. For each arc that charges an output through a passed input, this note gives the delay with that input driven by an extracted `hb_inv_1` against the ideal source, and the energy that the passed input's source delivers. An input whose driver effect the block cannot absorb is buffered inside the cell, as `hb_xor_xnor2_1` buffers both of its inputs.
