@@ -10,7 +10,7 @@ STAGE := $(BUILD)/stage
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/hb8_site.lef
-TEMPLATE := $(STUDY)/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl scripts/cell_checks.tcl
+TEMPLATE := $(STUDY)/template.tcl tech/template.tcl scripts/template_reader.tcl scripts/tcl_file.tcl scripts/cell_checks.tcl
 
 .PHONY: all signoff clean
 .DELETE_ON_ERROR:
@@ -20,13 +20,15 @@ all: $(GDS) $(LEF)
 
 # STAGE
 # The library's Magic scripts read tech/template.tcl and cells/CELL/CELL.mag
-# from the folder they run in, so they run in a stage that links the study's
-# template and cells under those names.
-$(STAGE)/ready: $(STUDY)/Makefile
+# from the folder they run in, so they run in a stage that holds the study's
+# template, with the kit rules of the library's appended, and links its cells.
+$(STAGE)/ready: $(STUDY)/Makefile $(STUDY)/template.tcl tech/template.tcl
 	@rm -rf $(STAGE)
 	@mkdir -p $(STAGE)/tech
 	@ln -s $(abspath scripts) $(STAGE)/scripts
-	@ln -s $(abspath $(STUDY)/template.tcl) $(STAGE)/tech/template.tcl
+	@cat $(STUDY)/template.tcl > $(STAGE)/tech/template.tcl
+	@sed -n '/^# KIT RULES THE TEMPLATE RESTS ON/,$$p' tech/template.tcl >> $(STAGE)/tech/template.tcl
+	@grep -q '^set rule(' $(STAGE)/tech/template.tcl || { echo "no kit rules in tech/template.tcl"; exit 1; }
 	@ln -s $(abspath $(STUDY)/cells) $(STAGE)/cells
 	@touch $@
 
@@ -43,9 +45,9 @@ $(BUILD)/lef/%.lef: $(STUDY)/cells/$$*/$$*.mag scripts/lef.tcl scripts/lef_abstr
 	    || { tail -n 20 $(@D)/$*.log; rm -f $@; exit 1; }
 	@echo "lef   $*"
 
-$(BUILD)/lef/hb8_site.lef: scripts/site.tcl $(TEMPLATE)
+$(BUILD)/lef/hb8_site.lef: scripts/site.tcl $(TEMPLATE) $(STAGE)/ready
 	@mkdir -p $(@D)
-	@tclsh scripts/site.tcl $(STUDY)/template.tcl $@
+	@tclsh scripts/site.tcl $(STAGE)/tech/template.tcl $@
 	@echo "lef   hb8_site"
 
 # SIGN-OFF

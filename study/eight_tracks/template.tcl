@@ -42,20 +42,5 @@ set psd_top           3.40      ;# with the NWell, over pmos_top + pSD.i = 3.39
 set tap_cell          hb8_tap
 set tap_pitch         30        ;# OpenROAD tapcell -distance
 
-# KIT RULES THE TEMPLATE RESTS ON
-set rule(Gat.a)       0.13      ;# GatPoly width, the 1.2 V channel length
-set rule(Gat.b)       0.18      ;# GatPoly space
-set rule(Gat.c)       0.18      ;# GatPoly extension over Activ
-set rule(Cnt.a)       0.16      ;# Cont size
-set rule(Cnt.e)       0.14      ;# Cont on GatPoly to Activ
-set rule(M1.a)        0.16      ;# Metal1 width
-set rule(M1.b)        0.18      ;# Metal1 space
-set rule(M1.e_width)  0.30      ;# a wider Metal1 line needs M1.e spacing
-set rule(V1.a)        0.19      ;# Via1 size
-set rule(V1.c)        0.01      ;# Metal1 enclosure of Via1
-set rule(V1.c1)       0.05      ;# the same on two opposite sides
-set rule(NW.c)        0.31      ;# NWell enclosure of P+Activ
-set rule(NW.d)        0.31      ;# NWell space to N+Activ
-set rule(pSD.i)       0.30      ;# pSD enclosure of the PMOS band
-set rule(pSD.j)       0.30      ;# pSD space to the NMOS band
-set rule(LU.b)        20        ;# any Activ to its well tie
+# KIT RULES
+# The stage appends those of tech/template.tcl, so that each rule is given once.

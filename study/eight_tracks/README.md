@@ -4,7 +4,7 @@ This folder holds an eight-track variant of the row template and the library's i
 
 ## Template
 
-`template.tcl` uses the names of `tech/template.tcl` and passes the same reader, `scripts/template_reader.tcl`. The row is 3.36 um high and holds eight Metal1 tracks of 0.42 um. The rails, the rule for pin tracks and the widths of the NMOS and PMOS bands are those of the seven-track row, so the extra track widens the gap between the bands from 0.62 to 1.04 um. In that gap Cnt.e allows gate-contact centres anywhere from y = 1.17 to 1.77, and the XOR-XNOR crosses its inputs with contacts at y = 1.26 (track 3) and 1.74. NWell and pSD start midway between the bands.
+`template.tcl` uses the names of `tech/template.tcl` and holds the row's numbers only. The Makefile appends the kit rules of `tech/template.tcl` when it stages the template, so each rule is given once, and the staged file passes the same reader, `scripts/template_reader.tcl`. The row is 3.36 um high and holds eight Metal1 tracks of 0.42 um. The rails, the rule for pin tracks and the widths of the NMOS and PMOS bands are those of the seven-track row, so the extra track widens the gap between the bands from 0.62 to 1.04 um. In that gap Cnt.e allows gate-contact centres anywhere from y = 1.17 to 1.77, and the XOR-XNOR crosses its inputs with contacts at y = 1.26 (track 3) and 1.74. NWell and pSD start midway between the bands.
 
 ## Cells
 
