@@ -1,0 +1,7 @@
+pin X input
+pin XL input
+pin NEG input
+pin SHIFT input
+pin ZERO input
+pin PP output -function "!ZERO&(((SHIFT&XL)|(!SHIFT&X))^NEG)"
+probe M SEL_N
