@@ -31,10 +31,36 @@ xxor_xnor2 a_xor b_xor z_xor zn_xor vdd 0 hb_xor_xnor2_1
 xload_z z_xor z_xor_load vdd 0 hb_inv_1
 xload_zn zn_xor zn_xor_load vdd 0 hb_inv_1
 
+* HB_BOOTH_ENC_1
+* Every group (B2 B1 B0) once, as a binary count. No node of the encoder is
+* held by feedback: each pass node is driven through an open transmission
+* gate in every vector, so the order of the vectors does not matter.
+.csparam enc_holds = 8
+vb0_enc b0_enc 0 pulse(0 {vdd} {hold} {ramp} {ramp} {hold-ramp} {2*hold})
+vb1_enc b1_enc 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
+vb2_enc b2_enc 0 pulse(0 {vdd} {4*hold} {ramp} {ramp} {4*hold-ramp} {8*hold})
+xbooth_enc b2_enc b1_enc b0_enc neg_enc shift_enc zero_enc vdd 0 hb_booth_enc_1
+xload_neg neg_enc neg_enc_load vdd 0 hb_inv_1
+xload_shift shift_enc shift_enc_load vdd 0 hb_inv_1
+xload_zero zero_enc zero_enc_load vdd 0 hb_inv_1
+
+* HB_BOOTH_SEL_1
+* Every vector (ZERO SHIFT NEG X XL) once, as a binary count, for the same
+* reason as the encoder's.
+.csparam sel_holds = 32
+vxl_sel xl_sel 0 pulse(0 {vdd} {hold} {ramp} {ramp} {hold-ramp} {2*hold})
+vx_sel x_sel 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
+vneg_sel neg_sel 0 pulse(0 {vdd} {4*hold} {ramp} {ramp} {4*hold-ramp} {8*hold})
+vshift_sel shift_sel 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
+vzero_sel zero_sel 0 pulse(0 {vdd} {16*hold} {ramp} {ramp} {16*hold-ramp} {32*hold})
+xbooth_sel x_sel xl_sel neg_sel shift_sel zero_sel pp_sel vdd 0 hb_booth_sel_1
+xload_pp pp_sel pp_sel_load vdd 0 hb_inv_1
+
 .control
 * The largest step is held to 0.2 ns, which keeps the integration error on a
 * held node under 0.01% of VDD (about 0.1% at 1 ns).
-let stop = xor_holds * hold
+compose holds values xor_holds enc_holds sel_holds
+let stop = vecmax(holds) * hold
 tran 10p $&stop 0 200p
 
 * HB_XOR_XNOR2_1
@@ -61,5 +87,61 @@ while k le xor_holds
 end
 let hb_xor_xnor2_1_pct = 100 * worst / supply
 echo "hb_xor_xnor2_1_pct = $&hb_xor_xnor2_1_pct"
+
+* HB_BOOTH_ENC_1
+* SHIFT_N is B1 ^ B0 and U_N is B2 ^ B1.
+let worst = 0
+let k = 1
+while k le enc_holds
+  let at = k * hold - 1n
+  meas tran enc_b2 find v(b2_enc) at=$&at
+  meas tran enc_b1 find v(b1_enc) at=$&at
+  meas tran enc_b0 find v(b0_enc) at=$&at
+  meas tran enc_shift_n find v(xbooth_enc.shift_n) at=$&at
+  meas tran enc_u_n find v(xbooth_enc.u_n) at=$&at
+  let b2 = enc_b2 gt supply / 2
+  let b1 = enc_b1 gt supply / 2
+  let b0 = enc_b0 gt supply / 2
+  let distance = abs(enc_shift_n - abs(b1 - b0) * supply)
+  if distance > worst
+    let worst = distance
+  end
+  let distance = abs(enc_u_n - abs(b2 - b1) * supply)
+  if distance > worst
+    let worst = distance
+  end
+  let k = k + 1
+end
+let hb_booth_enc_1_pct = 100 * worst / supply
+echo "hb_booth_enc_1_pct = $&hb_booth_enc_1_pct"
+
+* HB_BOOTH_SEL_1
+* M is SHIFT ? XL : X and SEL_N is the XNOR of M and NEG.
+let worst = 0
+let k = 1
+while k le sel_holds
+  let at = k * hold - 1n
+  meas tran sel_x find v(x_sel) at=$&at
+  meas tran sel_xl find v(xl_sel) at=$&at
+  meas tran sel_neg find v(neg_sel) at=$&at
+  meas tran sel_shift find v(shift_sel) at=$&at
+  meas tran sel_m find v(xbooth_sel.m) at=$&at
+  meas tran sel_sel_n find v(xbooth_sel.sel_n) at=$&at
+  let selected = sel_x gt supply / 2
+  if sel_shift gt supply / 2
+    let selected = sel_xl gt supply / 2
+  end
+  let distance = abs(sel_m - selected * supply)
+  if distance > worst
+    let worst = distance
+  end
+  let distance = abs(sel_sel_n - (1 - abs(selected - (sel_neg gt supply / 2))) * supply)
+  if distance > worst
+    let worst = distance
+  end
+  let k = k + 1
+end
+let hb_booth_sel_1_pct = 100 * worst / supply
+echo "hb_booth_sel_1_pct = $&hb_booth_sel_1_pct"
 .endc
 .end
