@@ -1,4 +1,4 @@
-CELLS := hb_tap hb_fill_1 hb_tie hb_inv_1 hb_xor_xnor2_1
+CELLS := hb_tap hb_fill_1 hb_tie hb_inv_1 hb_xor_xnor2_1 hb_booth_enc_1 hb_booth_sel_1
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
@@ -22,7 +22,7 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 COMPARED := hb_xor_xnor2_1
 COMPARISON := scripts/compare.tcl $(foreach name,engine cell limits,scripts/char/$(name).tcl) scripts/tcl_file.tcl
 
-.PHONY: all layout extract characterise verilog views comparison test own-tests kit-extract signoff signoff-domino clean
+.PHONY: all layout extract characterise verilog views comparison kit-mapping test own-tests kit-extract signoff signoff-domino clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -86,6 +86,16 @@ $(KIT_EXTRACTED) &: signoff/kit_reference.toml
 comparison: $(KIT_EXTRACTED) build/extracted/hb_inv_1.spice build/extracted/$(COMPARED).spice \
 	    lef/$(COMPARED).lef cells/$(COMPARED)/$(COMPARED).cdl cells/$(COMPARED)/$(COMPARED).tcl $(COMPARISON) $(LIMITS)
 	@tclsh scripts/compare.tcl -jobs $(JOBS) $(LIMITS) build/compare doc/comparison.md doc/cells.md
+
+# The kit cells that Yosys and ABC map the Booth functions onto, with their
+# area, at the typical corner.
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+kit-mapping:
+	@for top in booth_enc booth_sel; do \
+	    yosys -q -p "read_verilog scripts/kit_mapping.v; synth -top $$top; abc -liberty $(KIT_LIBERTY); opt_clean; tee -o /dev/stdout stat -liberty $(KIT_LIBERTY)" \
+	        || exit 1; \
+	done
 
 # COMMITTED VIEWS
 views: all

@@ -10,7 +10,7 @@ Every cell is a hand-placed Magic layout on the kit's technology file (`cells/CE
 | `hb_tie` | HI = 1, LO = 0 | NMOS 0.68 (drain LO, gate HI), PMOS 1.10 (drain HI, gate LO) | 4 sites, 1.92 um |
 | `hb_tap` | NWell and substrate ties | none | 2 sites, 0.96 um |
 | `hb_fill_1` | filler | none | 1 site, 0.48 um |
-| `hb_xor_xnor2_1` | Z = A ^ B, ZN = !(A ^ B) | 10 devices, below | 11 sites, 5.28 um |
+| `hb_xor_xnor2_1` | Z = A ^ B, ZN = !(A ^ B) | 14 devices, below | 13 sites, 6.24 um |
 
 The inverter's devices fill the NMOS and PMOS bands with one finger each, a PMOS to NMOS ratio of 1.6 (the kit's sg13g2_inv_1 has 1.12 and 0.74 um, a ratio of 1.5). The pin and port order is A, Y, VDD, VSS.
 
