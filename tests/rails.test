@@ -1,45 +1,75 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root scripts char engine.tcl]
-source [file join $root scripts char limits.tcl]
+source [file join $root tests bench_runner.tcl]
 
 set rails_deck [file join $root benches rails.sp]
 set rails_scratch [file join [temporaryDirectory] rails]
 file mkdir $rails_scratch
-set inverter_netlist [file join $root build extracted hb_inv_1.spice]
 foreach corner [limits::corners [file join $root signoff huddle_booth.limits.toml]] {
     set corners([dict get $corner name]) $corner
 }
 
-# NETLISTS
-proc xor_netlist {} {
-    set extracted [file join $::root build extracted hb_xor_xnor2_1.spice]
-    if {![file isfile $extracted]} {
-        error "rails: no $extracted: run make first"
-    }
-    return $extracted
+# Every cell of the deck with its ports, in the order they are included.
+set rails_cells {
+    hb_xor_xnor2_1 {A B Z ZN VDD VSS}
+    hb_booth_enc_1 {B2 B1 B0 NEG SHIFT ZERO VDD VSS}
+    hb_booth_sel_1 {X XL NEG SHIFT ZERO PP VDD VSS}
+    hb_inv_1 {A Y VDD VSS}
 }
 
-# The feedback NMOS of the XOR node is found by its nets, since extraction
-# renumbers the devices: gate on XNOR, one diffusion on XOR.
-proc broken_netlist {netlist} {
+# NETLISTS
+proc xor_netlist {} {
+    deck::extracted rails hb_xor_xnor2_1
+}
+
+# The transistor that each broken copy lacks, by type, gate and diffusions.
+# It is found by its nets, since extraction renumbers the devices.
+set broken_devices {
+    hb_xor_xnor2_1 {nmos XNOR XOR}
+    hb_booth_enc_1 {pmos B0 SHIFT_N}
+    hb_booth_sel_1 {pmos SHIFT {M X}}
+}
+
+proc broken_netlist {netlist {cell hb_xor_xnor2_1}} {
+    lassign [dict get $::broken_devices $cell] type gate diffusions
     set kept {}
     set removed 0
     foreach line [split [regsub -all {\n\+} [tcl_file::text $netlist rails] " "] \n] {
-        lassign [regexp -all -inline {\S+} $line] device drain gate source bulk model
-        if {[regexp -nocase {^x} $device] && [string equal -nocase $model sg13_lv_nmos]
-                && [string equal -nocase $gate xnor]
-                && ([string equal -nocase $drain xor] || [string equal -nocase $source xor])} {
+        lassign [regexp -all -inline {\S+} $line] device drain gate_net source bulk model
+        set ends [string toupper [list $drain $source]]
+        set touches 1
+        foreach net $diffusions {
+            if {$net ni $ends} {
+                set touches 0
+            }
+        }
+        if {$touches && [regexp -nocase {^x} $device] && [string equal -nocase $model sg13_lv_$type]
+                && [string equal -nocase $gate_net $gate]} {
             incr removed
             continue
         }
         lappend kept $line
     }
     if {$removed == 0} {
-        error "rails: $netlist has no NMOS gated by XNOR on XOR"
+        error "rails: $netlist has no [string toupper $type] gated by $gate on [join $diffusions { and }]"
     }
-    set path [file join $::rails_scratch hb_xor_xnor2_1_broken.spice]
+    set path [file join $::rails_scratch ${cell}_broken.spice]
     char::write_file $path [join $kept \n]
     return $path
+}
+
+# How many lines a broken copy lost, and the type, gate and diffusions of
+# each device among them.
+proc lost_devices {netlist broken} {
+    set before [split [tcl_file::text $netlist rails] \n]
+    set after [split [tcl_file::text $broken rails] \n]
+    set lost {}
+    foreach line $before {
+        if {$line ni $after} {
+            lassign [regexp -all -inline {\S+} $line] - drain gate source bulk model
+            lappend lost [list [string toupper $model] [string toupper $gate] [lsort [string toupper [list $drain $source]]]]
+        }
+    }
+    list [expr {[llength $before] - [llength $after]}] $lost
 }
 
 # A cell of ideal sources whose nodes sit at known distances from their
@@ -63,60 +93,67 @@ proc model_cell {name xor_low xnor_high {inverted 0}} {
     return $path
 }
 
-# RUNNING THE DECK
-# As signoff runs it: the models, temperature, seed and vdd of the corner,
-# the cells included ahead of the deck, and the deck's title line dropped.
-proc run_rails {name netlist corner} {
-    global rails_deck rails_scratch inverter_netlist
-    if {![file isfile $inverter_netlist]} {
-        error "rails: no $inverter_netlist: run make first"
-    }
-    set ports [char::ports $netlist hb_xor_xnor2_1]
-    if {[string toupper $ports] ne "A B Z ZN VDD VSS"} {
-        error "rails: hb_xor_xnor2_1 in $netlist has the ports $ports"
-    }
-    set folder [file join $rails_scratch run_$name]
-    file delete -force $folder
-    file mkdir $folder
-    char::write_file [file join $folder .spiceinit] [char::spiceinit]
-    char::write_file [file join $folder cells.spice] \
-        "[tcl_file::text $netlist rails]\n[tcl_file::text $inverter_netlist rails]\n"
+# An encoder of ideal sources: SHIFT_N is raised by shift_n_low volts in
+# group (B2 B1 B0) = 011, where B1 ^ B0 = 0, and U_N is lowered by u_n_high
+# volts in group 101, where B2 ^ B1 = 1.
+proc encoder_cell {name shift_n_low u_n_high} {
+    deck::model [file join $::rails_scratch $name.spice] hb_booth_enc_1 \
+        [dict get $::rails_cells hb_booth_enc_1] {B2 B1 B0} [list \
+        SHIFT_N "@VDD * abs(@B1 - @B0) + $shift_n_low * (1 - @B2) * @B1 * @B0" \
+        U_N "@VDD * abs(@B2 - @B1) - $u_n_high * @B2 * (1 - @B1) * @B0" \
+        NEG "@VDD * @B2" \
+        SHIFT "@VDD * (1 - abs(@B1 - @B0))" \
+        ZERO "@VDD * (1 - abs(@B2 - @B1)) * (1 - abs(@B1 - @B0))"]
+}
 
-    set body {}
-    foreach line [lrange [split [tcl_file::text $rails_deck rails] \n] 1 end] {
-        if {![string equal -nocase [string trim $line] .end]} {
-            lappend body $line
-        }
+# A selector of ideal sources: M is lowered by m_high volts in vector
+# (ZERO SHIFT NEG X XL) = 01001, where M = XL = 1, and SEL_N is raised by
+# sel_n_low volts in vector 10101, where M = X = 0 and NEG = 1. A mark moves
+# M that far off its rail whenever ZERO is high, so the sampled M tells ZERO,
+# which the deck does not sample.
+proc selector_cell {name m_high sel_n_low {mark 0}} {
+    set selected "(@SHIFT * @XL + (1 - @SHIFT) * @X)"
+    deck::model [file join $::rails_scratch $name.spice] hb_booth_sel_1 \
+        [dict get $::rails_cells hb_booth_sel_1] {X XL NEG SHIFT ZERO} [list \
+        M "@VDD * $selected - $m_high * (1 - @ZERO) * @SHIFT * (1 - @NEG) * (1 - @X) * @XL + $mark * @ZERO" \
+        SEL_N "@VDD * (1 - abs($selected - @NEG)) + $sel_n_low * @ZERO * (1 - @SHIFT) * @NEG * (1 - @X) * @XL" \
+        PP "@VDD * (1 - @ZERO) * abs($selected - @NEG)"]
+}
+
+# RUNNING THE DECK
+# Any cell can be given another netlist in place of its extracted one.
+proc run_rails {name corner args} {
+    deck::run rails $::rails_deck [file join $::rails_scratch run_$name] $corner $::rails_cells $args
+}
+
+# The extracted cells at a corner are run once and their output kept.
+proc cell_output {corner} {
+    global cell_outputs corners
+    if {![info exists cell_outputs($corner)]} {
+        set cell_outputs($corner) [run_rails cell_$corner $corners($corner)]
     }
-    set vdd ".param vdd=[dict get $corner vdd]"
-    char::write_file [file join $folder rails.sp] [join [list [char::header $corner "rails $name"] \
-        $vdd ".include cells.spice" {*}$body $vdd .end ""] \n]
-    exec sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b rails.sp 2>&1} sh $folder
+    return $cell_outputs($corner)
+}
+
+# Input levels as sampled by the deck, one string of bits per hold.
+proc sampled_levels {output names} {
+    set columns [lmap name $names {deck::samples $output $name}]
+    set levels {}
+    foreach values [lindex $columns 0] {
+        lappend levels {}
+    }
+    foreach column $columns {
+        if {[llength $column] != [llength $levels]} {
+            error "rails: [llength $column] samples of one input and [llength $levels] of another"
+        }
+        set levels [lmap level $levels value $column {string cat $level [expr {$value > 0.6}]}]
+    }
+    return $levels
 }
 
 # READING THE FIGURE
 proc rails_figure {output cell} {
-    set found {}
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^(error|fatal)|failed|aborted|timestep too small} $line]} {
-            error "rails: ngspice: $line"
-        }
-        if {[regexp "^${cell}_pct\\s*=\\s*(.*)$" $line -> value]} {
-            lappend found $value
-        }
-    }
-    if {[llength $found] == 0} {
-        error "rails: no ${cell}_pct in the output"
-    }
-    if {[llength $found] > 1} {
-        error "rails: ${cell}_pct is printed [llength $found] times"
-    }
-    set value [lindex $found 0]
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-        error "rails: ${cell}_pct is not a number: $value"
-    }
-    return $value
+    deck::figure rails $output ${cell}_pct
 }
 
 proc percent {value} {
@@ -129,6 +166,24 @@ No. of Data Rows : 3321
 xor_a               =  0.000000e+00
 xor_node            =  3.915604e-08
 hb_xor_xnor2_1_pct = 9.46935E-06
+Note: Simulation executed from .control section
+}
+
+set booth_output {
+hb_xor_xnor2_1_pct = 0.00313224
+enc_b2              =  1.200000e+00
+enc_b1              =  1.200000e+00
+enc_b0              =  1.200000e+00
+enc_shift_n         =  9.620199e-06
+enc_u_n             =  -1.421581e-05
+hb_booth_enc_1_pct = 0.00235399
+sel_x               =  1.200000e+00
+sel_xl              =  1.200000e+00
+sel_neg             =  1.200000e+00
+sel_shift           =  1.200000e+00
+sel_m               =  1.199999e+00
+sel_sel_n           =  1.199999e+00
+hb_booth_sel_1_pct = 0.00472972
 Note: Simulation executed from .control section
 }
 
@@ -183,47 +238,47 @@ test rails-2.2 {a netlist without that NMOS fails} -body {
 } -returnCodes error -match glob -result {rails: * has no NMOS gated by XNOR on XOR}
 
 test rails-2.3 {a missing netlist fails} -body {
-    run_rails missing [file join $rails_scratch none.spice] $corners(tt)
+    run_rails missing $corners(tt) hb_xor_xnor2_1 [file join $rails_scratch none.spice]
 } -returnCodes error -match glob -result {char: no extracted netlist *none.spice}
 
 test rails-2.4 {a netlist with other ports fails} -body {
     set netlist [makeFile ".subckt hb_xor_xnor2_1 B A Z ZN VDD VSS\n.ends\n" swapped.spice]
-    run_rails swapped $netlist $corners(tt)
+    run_rails swapped $corners(tt) hb_xor_xnor2_1 $netlist
 } -returnCodes error -match glob -result {rails: hb_xor_xnor2_1 in * has the ports B A Z ZN VDD VSS}
 
 test rails-2.5 {a cell without the probed nodes fails} -body {
     set netlist [model_cell renamed 0 0]
     char::write_file $netlist [string map {XNOR NNODE XOR PNODE} [tcl_file::text $netlist rails]]
-    rails_figure [run_rails renamed $netlist $corners(tt)] hb_xor_xnor2_1
+    rails_figure [run_rails renamed $corners(tt) hb_xor_xnor2_1 $netlist] hb_xor_xnor2_1
 } -returnCodes error -match glob -result {rails: ngspice: *}
 
 # THE DECK BY HAND
 # At 1.2 V, 0.1 V is 8.333% of VDD, 0.0588 V is 4.9% and 0.0612 V is 5.1%.
 test rails-3.1 {XOR 0.1 V above VSS in one vector gives 8.333} -body {
-    percent [rails_figure [run_rails xor_low [model_cell xor_low 0.1 0] $corners(tt)] hb_xor_xnor2_1]
+    percent [rails_figure [run_rails xor_low $corners(tt) hb_xor_xnor2_1 [model_cell xor_low 0.1 0]] hb_xor_xnor2_1]
 } -result 8.333
 
 test rails-3.2 {XNOR 0.1 V below VDD in one vector gives 8.333} -body {
-    percent [rails_figure [run_rails xnor_high [model_cell xnor_high 0 0.1] $corners(tt)] hb_xor_xnor2_1]
+    percent [rails_figure [run_rails xnor_high $corners(tt) hb_xor_xnor2_1 [model_cell xnor_high 0 0.1]] hb_xor_xnor2_1]
 } -result 8.333
 
 test rails-3.3 {the larger distance is taken whichever node has it} -body {
-    list [percent [rails_figure [run_rails xor_larger [model_cell xor_larger 0.2 0.1] $corners(tt)] hb_xor_xnor2_1]] \
-        [percent [rails_figure [run_rails xnor_larger [model_cell xnor_larger 0.1 0.2] $corners(tt)] hb_xor_xnor2_1]]
+    list [percent [rails_figure [run_rails xor_larger $corners(tt) hb_xor_xnor2_1 [model_cell xor_larger 0.2 0.1]] hb_xor_xnor2_1]] \
+        [percent [rails_figure [run_rails xnor_larger $corners(tt) hb_xor_xnor2_1 [model_cell xnor_larger 0.1 0.2]] hb_xor_xnor2_1]]
 } -result {16.667 16.667}
 
 test rails-3.4 {a node on the opposite rail gives 100} -body {
-    percent [rails_figure [run_rails inverted [model_cell inverted 0 0 1] $corners(tt)] hb_xor_xnor2_1]
+    percent [rails_figure [run_rails inverted $corners(tt) hb_xor_xnor2_1 [model_cell inverted 0 0 1]] hb_xor_xnor2_1]
 } -result 100.000
 
 test rails-3.5 {0.0588 V off the rail lies just inside 5 and 0.0612 V just past} -body {
-    list [percent [rails_figure [run_rails inside_limit [model_cell inside_limit 0.0588 0] $corners(tt)] hb_xor_xnor2_1]] \
-        [percent [rails_figure [run_rails past_limit [model_cell past_limit 0.0612 0] $corners(tt)] hb_xor_xnor2_1]]
+    list [percent [rails_figure [run_rails inside_limit $corners(tt) hb_xor_xnor2_1 [model_cell inside_limit 0.0588 0]] hb_xor_xnor2_1]] \
+        [percent [rails_figure [run_rails past_limit $corners(tt) hb_xor_xnor2_1 [model_cell past_limit 0.0612 0]] hb_xor_xnor2_1]]
 } -result {4.900 5.100}
 
 # Vectors are read back from the input levels that the deck sampled.
 test rails-3.6 {every vector is entered from each of the other three} -body {
-    set output [run_rails order [model_cell order 0 0] $corners(tt)]
+    set output [run_rails order $corners(tt) hb_xor_xnor2_1 [model_cell order 0 0]]
     set levels {}
     foreach {- a} [regexp -all -line -inline {^xor_a\s*=\s*(\S+)} $output] {- b} [regexp -all -line -inline {^xor_b\s*=\s*(\S+)} $output] {
         lappend levels [expr {$a > 0.6}][expr {$b > 0.6}]
@@ -237,9 +292,8 @@ test rails-3.6 {every vector is entered from each of the other three} -body {
 
 # THE CELL
 test rails-4.1 {the cell keeps its nodes within 5% of their rails at every corner} -body {
-    set netlist [xor_netlist]
     lmap name {tt ss ss_cold} {
-        expr {[rails_figure [run_rails cell_$name $netlist $corners($name)] hb_xor_xnor2_1] < 5}
+        expr {[rails_figure [cell_output $name] hb_xor_xnor2_1] < 5}
     }
 } -result {1 1 1}
 
@@ -248,7 +302,7 @@ test rails-4.1 {the cell keeps its nodes within 5% of their rails at every corne
 # down, and in 00 nothing drives it at all. Every hold of 11 is entered from
 # an edge.
 test rails-4.2 {the cell without its XOR feedback NMOS lies far past 5} -body {
-    set output [run_rails broken [broken_netlist [xor_netlist]] $corners(tt)]
+    set output [run_rails broken $corners(tt) hb_xor_xnor2_1 [broken_netlist [xor_netlist]]]
     set low {}
     foreach {- a} [regexp -all -line -inline {^xor_a\s*=\s*(\S+)} $output] {- b} [regexp -all -line -inline {^xor_b\s*=\s*(\S+)} $output] \
             {- node} [regexp -all -line -inline {^xor_node\s*=\s*(\S+)} $output] {
@@ -258,6 +312,183 @@ test rails-4.2 {the cell without its XOR feedback NMOS lies far past 5} -body {
     }
     list [expr {[rails_figure $output hb_xor_xnor2_1] > 50}] $low
 } -result {1 {1 1 1}}
+
+# THE ENCODER SECTION
+test rails-5.1 {a routine output gives the encoder's figure} -body {
+    rails_figure $booth_output hb_booth_enc_1
+} -result 0.00235399
+
+test rails-5.2 {an output without the encoder's figure fails though the others are there} -body {
+    rails_figure [string map {{hb_booth_enc_1_pct = 0.00235399} {}} $booth_output] hb_booth_enc_1
+} -returnCodes error -result {rails: no hb_booth_enc_1_pct in the output}
+
+test rails-5.3 {a failed measure of the encoder fails} -body {
+    rails_figure " meas tran enc_u_n find v(xbooth_enc.u_n) at=4.9e-08 failed!\n$booth_output" hb_booth_enc_1
+} -returnCodes error -match glob -result {rails: ngspice: meas tran enc_u_n * failed!}
+
+test rails-5.4 {an encoder with other ports fails} -body {
+    set netlist [makeFile ".subckt hb_booth_enc_1 B0 B1 B2 NEG SHIFT ZERO VDD VSS\n.ends\n" encoder_ports.spice]
+    run_rails encoder_ports $corners(tt) hb_booth_enc_1 $netlist
+} -returnCodes error -match glob -result {rails: hb_booth_enc_1 in * has the ports B0 B1 B2 NEG SHIFT ZERO VDD VSS}
+
+test rails-5.5 {an encoder not yet extracted fails} -setup {
+    set folder [makeDirectory no_encoder]
+    foreach cell {hb_xor_xnor2_1 hb_booth_sel_1 hb_inv_1} {
+        file copy -force [file join $deck::extracted $cell.spice] $folder
+    }
+    set kept $deck::extracted
+    set deck::extracted $folder
+} -body {
+    run_rails no_encoder $corners(tt)
+} -cleanup {
+    set deck::extracted $kept
+} -returnCodes error -match glob -result {rails: no */hb_booth_enc_1.spice: run make first}
+
+# At 1.2 V, 0.1 V is 8.333% of VDD, 0.0588 V is 4.9% and 0.0612 V is 5.1%.
+test rails-5.6 {SHIFT_N 0.1 V above VSS in one group gives 8.333} -body {
+    percent [rails_figure [run_rails shift_n_low $corners(tt) hb_booth_enc_1 [encoder_cell shift_n_low 0.1 0]] hb_booth_enc_1]
+} -result 8.333
+
+test rails-5.7 {U_N 0.1 V below VDD in one group gives 8.333} -body {
+    percent [rails_figure [run_rails u_n_high $corners(tt) hb_booth_enc_1 [encoder_cell u_n_high 0 0.1]] hb_booth_enc_1]
+} -result 8.333
+
+test rails-5.8 {the larger distance of the encoder is taken whichever node has it} -body {
+    list [percent [rails_figure [run_rails shift_n_larger $corners(tt) hb_booth_enc_1 [encoder_cell shift_n_larger 0.2 0.1]] hb_booth_enc_1]] \
+        [percent [rails_figure [run_rails u_n_larger $corners(tt) hb_booth_enc_1 [encoder_cell u_n_larger 0.1 0.2]] hb_booth_enc_1]]
+} -result {16.667 16.667}
+
+test rails-5.9 {U_N 0.0588 V off VDD lies just inside 5 and 0.0612 V just past} -body {
+    list [percent [rails_figure [run_rails u_n_inside $corners(tt) hb_booth_enc_1 [encoder_cell u_n_inside 0 0.0588]] hb_booth_enc_1]] \
+        [percent [rails_figure [run_rails u_n_past $corners(tt) hb_booth_enc_1 [encoder_cell u_n_past 0 0.0612]] hb_booth_enc_1]]
+} -result {4.900 5.100}
+
+test rails-5.10 {every group is held exactly once} -body {
+    set groups [sampled_levels [cell_output tt] {enc_b2 enc_b1 enc_b0}]
+    list [llength $groups] [lsort -unique $groups]
+} -result {8 {000 001 010 011 100 101 110 111}}
+
+test rails-5.11 {the broken encoder lacks one PMOS of the SHIFT_N mux and nothing else} -body {
+    set netlist [deck::extracted rails hb_booth_enc_1]
+    lost_devices $netlist [broken_netlist $netlist hb_booth_enc_1]
+} -result {1 {{SG13_LV_PMOS B0 {B1_T SHIFT_N}}}}
+
+test rails-5.12 {an encoder without that PMOS fails} -body {
+    broken_netlist [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1] hb_booth_enc_1
+} -returnCodes error -match glob -result {rails: * has no PMOS gated by B0 on SHIFT_N}
+
+test rails-5.13 {the encoder keeps its nodes within 5% of their rails at every corner} -body {
+    lmap name {tt ss ss_cold} {
+        expr {[rails_figure [cell_output $name] hb_booth_enc_1] < 5}
+    }
+} -result {1 1 1}
+
+# Without the PMOS gated by B0, SHIFT_N is pulled up through the NMOS alone
+# while B0 is low. It then creeps towards VDD by subthreshold current only,
+# and on the schematic it still lies 0.21 V short after the hold of 110
+# (0.095 V after 010, which keeps some charge from the 1 of 001). Only
+# groups with B1 = 1 and B0 = 0 may lie past 5.
+test rails-5.14 {the encoder without one PMOS of its SHIFT_N mux lies far past 5} -body {
+    set output [run_rails encoder_broken $corners(tt) hb_booth_enc_1 [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1]]
+    set past {}
+    foreach group [sampled_levels $output {enc_b2 enc_b1 enc_b0}] node [deck::samples $output enc_shift_n] {
+        lassign [split $group ""] b2 b1 b0
+        if {abs($node - 1.2 * ($b1 ^ $b0)) > 0.06} {
+            lappend past $group
+        }
+    }
+    list [expr {[rails_figure $output hb_booth_enc_1] > 10}] [expr {[llength $past] > 0}] \
+        [lsearch -all -inline -not -regexp $past {^.10$}]
+} -result {1 1 {}}
+
+# THE SELECTOR SECTION
+test rails-6.1 {a routine output gives the selector's figure} -body {
+    rails_figure $booth_output hb_booth_sel_1
+} -result 0.00472972
+
+test rails-6.2 {an output without the selector's figure fails though the others are there} -body {
+    rails_figure [string map {{hb_booth_sel_1_pct = 0.00472972} {}} $booth_output] hb_booth_sel_1
+} -returnCodes error -result {rails: no hb_booth_sel_1_pct in the output}
+
+test rails-6.3 {a selector's figure printed twice fails} -body {
+    rails_figure "$booth_output\nhb_booth_sel_1_pct = 0.5\n" hb_booth_sel_1
+} -returnCodes error -result {rails: hb_booth_sel_1_pct is printed 2 times}
+
+test rails-6.4 {a selector with other ports fails} -body {
+    set netlist [makeFile ".subckt hb_booth_sel_1 XL X NEG SHIFT ZERO PP VDD VSS\n.ends\n" selector_ports.spice]
+    run_rails selector_ports $corners(tt) hb_booth_sel_1 $netlist
+} -returnCodes error -match glob -result {rails: hb_booth_sel_1 in * has the ports XL X NEG SHIFT ZERO PP VDD VSS}
+
+test rails-6.5 {a selector not yet extracted fails} -setup {
+    set folder [makeDirectory no_selector]
+    foreach cell {hb_xor_xnor2_1 hb_booth_enc_1 hb_inv_1} {
+        file copy -force [file join $deck::extracted $cell.spice] $folder
+    }
+    set kept $deck::extracted
+    set deck::extracted $folder
+} -body {
+    run_rails no_selector $corners(tt)
+} -cleanup {
+    set deck::extracted $kept
+} -returnCodes error -match glob -result {rails: no */hb_booth_sel_1.spice: run make first}
+
+test rails-6.6 {M 0.1 V below VDD in one vector gives 8.333} -body {
+    percent [rails_figure [run_rails m_high $corners(tt) hb_booth_sel_1 [selector_cell m_high 0.1 0]] hb_booth_sel_1]
+} -result 8.333
+
+test rails-6.7 {SEL_N 0.1 V above VSS in one vector gives 8.333} -body {
+    percent [rails_figure [run_rails sel_n_low $corners(tt) hb_booth_sel_1 [selector_cell sel_n_low 0 0.1]] hb_booth_sel_1]
+} -result 8.333
+
+test rails-6.8 {the larger distance of the selector is taken whichever node has it} -body {
+    list [percent [rails_figure [run_rails m_larger $corners(tt) hb_booth_sel_1 [selector_cell m_larger 0.2 0.1]] hb_booth_sel_1]] \
+        [percent [rails_figure [run_rails sel_n_larger $corners(tt) hb_booth_sel_1 [selector_cell sel_n_larger 0.1 0.2]] hb_booth_sel_1]]
+} -result {16.667 16.667}
+
+test rails-6.9 {M 0.0588 V off VDD lies just inside 5 and 0.0612 V just past} -body {
+    list [percent [rails_figure [run_rails m_inside $corners(tt) hb_booth_sel_1 [selector_cell m_inside 0.0588 0]] hb_booth_sel_1]] \
+        [percent [rails_figure [run_rails m_past $corners(tt) hb_booth_sel_1 [selector_cell m_past 0.0612 0]] hb_booth_sel_1]]
+} -result {4.900 5.100}
+
+# ZERO is read from the mark on M, 0.1 V off the rail of the selected input.
+test rails-6.10 {every vector is held exactly once} -body {
+    set output [run_rails selector_order $corners(tt) hb_booth_sel_1 [selector_cell selector_order 0 0 0.1]]
+    set vectors {}
+    foreach levels [sampled_levels $output {sel_shift sel_neg sel_x sel_xl}] node [deck::samples $output sel_m] {
+        lassign [split $levels ""] shift neg x xl
+        set selected [expr {$shift ? $xl : $x}]
+        lappend vectors [expr {abs($node - 1.2 * $selected) > 0.05}]$levels
+    }
+    list [llength $vectors] [llength [lsort -unique $vectors]] [percent [rails_figure $output hb_booth_sel_1]]
+} -result {32 32 8.333}
+
+test rails-6.11 {the broken selector lacks the PMOS of X's transmission gate and nothing else} -body {
+    set netlist [deck::extracted rails hb_booth_sel_1]
+    lost_devices $netlist [broken_netlist $netlist hb_booth_sel_1]
+} -result {1 {{SG13_LV_PMOS SHIFT {M X}}}}
+
+test rails-6.12 {a selector without that PMOS fails} -body {
+    broken_netlist [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1] hb_booth_sel_1
+} -returnCodes error -match glob -result {rails: * has no PMOS gated by SHIFT on M and X}
+
+test rails-6.13 {the selector keeps its nodes within 5% of their rails at every corner} -body {
+    lmap name {tt ss ss_cold} {
+        expr {[rails_figure [cell_output $name] hb_booth_sel_1] < 5}
+    }
+} -result {1 1 1}
+
+# Without the PMOS gated by SHIFT, M takes X through the NMOS alone while
+# SHIFT is low, so with X high it stops a threshold below VDD.
+test rails-6.14 {the selector without the PMOS of X's transmission gate lies far past 5} -body {
+    set output [run_rails selector_broken $corners(tt) hb_booth_sel_1 [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1]]
+    set short {}
+    foreach levels [sampled_levels $output {sel_shift sel_x}] node [deck::samples $output sel_m] {
+        if {$levels eq "01"} {
+            lappend short [expr {$node > 0.4 && $node < 1.0}]
+        }
+    }
+    list [expr {[rails_figure $output hb_booth_sel_1] > 15}] $short
+} -result {1 {1 1 1 1 1 1 1 1}}
 
 file delete -force $rails_scratch
 cleanupTests
