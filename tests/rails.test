@@ -25,7 +25,7 @@ proc xor_netlist {} {
 # It is found by its nets, since extraction renumbers the devices.
 set broken_devices {
     hb_xor_xnor2_1 {nmos XNOR XOR}
-    hb_booth_enc_1 {pmos B0 SHIFT_N}
+    hb_booth_enc_1 {pmos B0_N SHIFT_N}
     hb_booth_sel_1 {pmos SHIFT {M X}}
 }
 
@@ -368,14 +368,14 @@ test rails-5.10 {every group is held exactly once} -body {
     list [llength $groups] [lsort -unique $groups]
 } -result {8 {000 001 010 011 100 101 110 111}}
 
-test rails-5.11 {the broken encoder lacks one PMOS of the SHIFT_N mux and nothing else} -body {
+test rails-5.11 {the broken encoder lacks the PMOS that passes B1_N to SHIFT_N and nothing else} -body {
     set netlist [deck::extracted rails hb_booth_enc_1]
     lost_devices $netlist [broken_netlist $netlist hb_booth_enc_1]
-} -result {1 {{SG13_LV_PMOS B0 {B1_T SHIFT_N}}}}
+} -result {1 {{SG13_LV_PMOS B0_N {B1_N SHIFT_N}}}}
 
 test rails-5.12 {an encoder without that PMOS fails} -body {
     broken_netlist [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1] hb_booth_enc_1
-} -returnCodes error -match glob -result {rails: * has no PMOS gated by B0 on SHIFT_N}
+} -returnCodes error -match glob -result {rails: * has no PMOS gated by B0_N on SHIFT_N}
 
 test rails-5.13 {the encoder keeps its nodes within 5% of their rails at every corner} -body {
     lmap name {tt ss ss_cold} {
@@ -383,23 +383,19 @@ test rails-5.13 {the encoder keeps its nodes within 5% of their rails at every c
     }
 } -result {1 1 1}
 
-# Without the PMOS gated by B0, SHIFT_N is pulled up through the NMOS alone
-# while B0 is low. It then creeps towards VDD by subthreshold current only,
-# and on the schematic it still lies 0.21 V short after the hold of 110
-# (0.095 V after 010, which keeps some charge from the 1 of 001). Only
-# groups with B1 = 1 and B0 = 0 may lie past 5.
+# Without the PMOS gated by B0_N, SHIFT_N takes B1_N through the NMOS alone
+# while B0 is high. Groups 001 and 101 are entered from 000 and 100, where
+# SHIFT_N is low, so in both it stops a threshold below VDD.
 test rails-5.14 {the encoder without one PMOS of its SHIFT_N mux lies far past 5} -body {
     set output [run_rails encoder_broken $corners(tt) hb_booth_enc_1 [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1]]
-    set past {}
+    set short {}
     foreach group [sampled_levels $output {enc_b2 enc_b1 enc_b0}] node [deck::samples $output enc_shift_n] {
-        lassign [split $group ""] b2 b1 b0
-        if {abs($node - 1.2 * ($b1 ^ $b0)) > 0.06} {
-            lappend past $group
+        if {[string range $group 1 2] eq "01"} {
+            lappend short [expr {$node > 0.4 && $node < 1.0}]
         }
     }
-    list [expr {[rails_figure $output hb_booth_enc_1] > 10}] [expr {[llength $past] > 0}] \
-        [lsearch -all -inline -not -regexp $past {^.10$}]
-} -result {1 1 {}}
+    list [expr {[rails_figure $output hb_booth_enc_1] > 15}] $short
+} -result {1 {1 1}}
 
 # THE SELECTOR SECTION
 test rails-6.1 {a routine output gives the selector's figure} -body {

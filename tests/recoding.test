@@ -195,6 +195,11 @@ test recoding-2.5 {the exchanged copy keeps the ports and swaps the gates of B2 
         [string equal [gated_by $netlist B2] [gated_by $exchanged B2]]
 } -result {1 1 1 1 0}
 
+test recoding-2.6 {a cell that ngspice cannot read fails} -body {
+    set netlist [makeFile ".subckt hb_booth_sel_1 X XL NEG SHIFT ZERO PP VDD VSS\nxinner X PP hb_nothing\n.ends\n" unreadable.spice]
+    run_recoding unreadable $corners(tt) hb_booth_sel_1 $netlist
+} -returnCodes error -match glob -result {recoding: ngspice: *hb_nothing*}
+
 # THE DECK BY HAND
 # Vector k is 16 B2 + 8 B1 + 4 B0 + 2 X + XL, so group g holds the vectors
 # 4g to 4g + 3.
