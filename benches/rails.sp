@@ -32,27 +32,34 @@ xload_z z_xor z_xor_load vdd 0 hb_inv_1
 xload_zn zn_xor zn_xor_load vdd 0 hb_inv_1
 
 * HB_BOOTH_ENC_1
-* Every group (B2 B1 B0) once, as a binary count. No node of the encoder is
-* held by feedback: each pass node is driven through an open transmission
-* gate in every vector, so the order of the vectors does not matter.
-.csparam enc_holds = 8
-vb0_enc b0_enc 0 pulse(0 {vdd} {hold} {ramp} {ramp} {hold-ramp} {2*hold})
-vb1_enc b1_enc 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
-vb2_enc b2_enc 0 pulse(0 {vdd} {4*hold} {ramp} {ramp} {4*hold-ramp} {8*hold})
+* Every group (B2 B1 B0) in a binary count, each held twice: first with B1
+* inverted, then as it is. Each group is thus entered from one in which
+* SHIFT_N and U_N lie on the opposite rails, so both nodes must cross
+* through the transmission gates that the group opens, and a device missing
+* from one of them leaves its node short of the rail.
+.csparam enc_holds = 16
+vb0_enc b0_enc 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
+vb1_enc b1_enc 0 pwl(0 {vdd} {hold} {vdd} {hold+ramp} 0 {2*hold} 0 {2*hold+ramp} {vdd}
++ {3*hold} {vdd} {3*hold+ramp} 0 {5*hold} 0 {5*hold+ramp} {vdd} {6*hold} {vdd} {6*hold+ramp} 0
++ {7*hold} 0 {7*hold+ramp} {vdd} {8*hold} {vdd}) r=0
+vb2_enc b2_enc 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
 xbooth_enc b2_enc b1_enc b0_enc neg_enc shift_enc zero_enc vdd 0 hb_booth_enc_1
 xload_neg neg_enc neg_enc_load vdd 0 hb_inv_1
 xload_shift shift_enc shift_enc_load vdd 0 hb_inv_1
 xload_zero zero_enc zero_enc_load vdd 0 hb_inv_1
 
 * HB_BOOTH_SEL_1
-* Every vector (ZERO SHIFT NEG X XL) once, as a binary count, for the same
-* reason as the encoder's.
-.csparam sel_holds = 32
-vxl_sel xl_sel 0 pulse(0 {vdd} {hold} {ramp} {ramp} {hold-ramp} {2*hold})
-vx_sel x_sel 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
-vneg_sel neg_sel 0 pulse(0 {vdd} {4*hold} {ramp} {ramp} {4*hold-ramp} {8*hold})
-vshift_sel shift_sel 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
-vzero_sel zero_sel 0 pulse(0 {vdd} {16*hold} {ramp} {ramp} {16*hold-ramp} {32*hold})
+* Every vector (ZERO SHIFT NEG X XL) in a binary count, each held twice:
+* first with X and XL inverted, then as it is, for the same reason as the
+* encoder's. M and SEL_N then cross to the other rail in every vector.
+.csparam sel_holds = 64
+vxl_sel xl_sel 0 pulse({vdd} 0 {hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
+vx_sel x_sel 0 pwl(0 {vdd} {hold} {vdd} {hold+ramp} 0 {2*hold} 0 {2*hold+ramp} {vdd}
++ {3*hold} {vdd} {3*hold+ramp} 0 {5*hold} 0 {5*hold+ramp} {vdd} {6*hold} {vdd} {6*hold+ramp} 0
++ {7*hold} 0 {7*hold+ramp} {vdd} {8*hold} {vdd}) r=0
+vneg_sel neg_sel 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
+vshift_sel shift_sel 0 pulse(0 {vdd} {16*hold} {ramp} {ramp} {16*hold-ramp} {32*hold})
+vzero_sel zero_sel 0 pulse(0 {vdd} {32*hold} {ramp} {ramp} {32*hold-ramp} {64*hold})
 xbooth_sel x_sel xl_sel neg_sel shift_sel zero_sel pp_sel vdd 0 hb_booth_sel_1
 xload_pp pp_sel pp_sel_load vdd 0 hb_inv_1
 
@@ -125,6 +132,7 @@ while k le sel_holds
   meas tran sel_xl find v(xl_sel) at=$&at
   meas tran sel_neg find v(neg_sel) at=$&at
   meas tran sel_shift find v(shift_sel) at=$&at
+  meas tran sel_zero find v(zero_sel) at=$&at
   meas tran sel_m find v(xbooth_sel.m) at=$&at
   meas tran sel_sel_n find v(xbooth_sel.sel_n) at=$&at
   let selected = sel_x gt supply / 2

@@ -108,14 +108,12 @@ proc encoder_cell {name shift_n_low u_n_high} {
 
 # A selector of ideal sources: M is lowered by m_high volts in vector
 # (ZERO SHIFT NEG X XL) = 01001, where M = XL = 1, and SEL_N is raised by
-# sel_n_low volts in vector 10101, where M = X = 0 and NEG = 1. A mark moves
-# M that far off its rail whenever ZERO is high, so the sampled M tells ZERO,
-# which the deck does not sample.
-proc selector_cell {name m_high sel_n_low {mark 0}} {
+# sel_n_low volts in vector 10101, where M = X = 0 and NEG = 1.
+proc selector_cell {name m_high sel_n_low} {
     set selected "(@SHIFT * @XL + (1 - @SHIFT) * @X)"
     deck::model [file join $::rails_scratch $name.spice] hb_booth_sel_1 \
         [dict get $::rails_cells hb_booth_sel_1] {X XL NEG SHIFT ZERO} [list \
-        M "@VDD * $selected - $m_high * (1 - @ZERO) * @SHIFT * (1 - @NEG) * (1 - @X) * @XL + $mark * @ZERO" \
+        M "@VDD * $selected - $m_high * (1 - @ZERO) * @SHIFT * (1 - @NEG) * (1 - @X) * @XL" \
         SEL_N "@VDD * (1 - abs($selected - @NEG)) + $sel_n_low * @ZERO * (1 - @SHIFT) * @NEG * (1 - @X) * @XL" \
         PP "@VDD * (1 - @ZERO) * abs($selected - @NEG)"]
 }
@@ -363,10 +361,19 @@ test rails-5.9 {U_N 0.0588 V off VDD lies just inside 5 and 0.0612 V just past} 
         [percent [rails_figure [run_rails u_n_past $corners(tt) hb_booth_enc_1 [encoder_cell u_n_past 0 0.0612]] hb_booth_enc_1]]
 } -result {4.900 5.100}
 
-test rails-5.10 {every group is held exactly once} -body {
+# Each group is held twice, first with B1 inverted, so that it is entered
+# from the group whose SHIFT_N and U_N lie on the opposite rails.
+test rails-5.10 {every group follows the same group with B1 inverted} -body {
     set groups [sampled_levels [cell_output tt] {enc_b2 enc_b1 enc_b0}]
-    list [llength $groups] [lsort -unique $groups]
-} -result {8 {000 001 010 011 100 101 110 111}}
+    set wrong {}
+    foreach {entered_from group} $groups {
+        set flipped [string map {0 1 1 0} [string index $group 1]]
+        if {$entered_from ne "[string index $group 0]$flipped[string index $group 2]"} {
+            lappend wrong $entered_from>$group
+        }
+    }
+    list [llength $groups] [lmap {- group} $groups {set group}] $wrong
+} -result {16 {000 001 010 011 100 101 110 111} {}}
 
 test rails-5.11 {the broken encoder lacks the PMOS that passes B1_N to SHIFT_N and nothing else} -body {
     set netlist [deck::extracted rails hb_booth_enc_1]
@@ -384,12 +391,14 @@ test rails-5.13 {the encoder keeps its nodes within 5% of their rails at every c
 } -result {1 1 1}
 
 # Without the PMOS gated by B0_N, SHIFT_N takes B1_N through the NMOS alone
-# while B0 is high. Groups 001 and 101 are entered from 000 and 100, where
-# SHIFT_N is low, so in both it stops a threshold below VDD.
+# while B0 is high. Groups 001 and 101 are entered from 011 and 111, where
+# SHIFT_N is low, so in the second hold of both it stops a threshold below
+# VDD. The first holds are entered from groups of the count and are not
+# judged here.
 test rails-5.14 {the encoder without one PMOS of its SHIFT_N mux lies far past 5} -body {
     set output [run_rails encoder_broken $corners(tt) hb_booth_enc_1 [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1]]
     set short {}
-    foreach group [sampled_levels $output {enc_b2 enc_b1 enc_b0}] node [deck::samples $output enc_shift_n] {
+    foreach {- group} [sampled_levels $output {enc_b2 enc_b1 enc_b0}] {- node} [deck::samples $output enc_shift_n] {
         if {[string range $group 1 2] eq "01"} {
             lappend short [expr {$node > 0.4 && $node < 1.0}]
         }
@@ -446,17 +455,22 @@ test rails-6.9 {M 0.0588 V off VDD lies just inside 5 and 0.0612 V just past} -b
         [percent [rails_figure [run_rails m_past $corners(tt) hb_booth_sel_1 [selector_cell m_past 0.0612 0]] hb_booth_sel_1]]
 } -result {4.900 5.100}
 
-# ZERO is read from the mark on M, 0.1 V off the rail of the selected input.
-test rails-6.10 {every vector is held exactly once} -body {
-    set output [run_rails selector_order $corners(tt) hb_booth_sel_1 [selector_cell selector_order 0 0 0.1]]
-    set vectors {}
-    foreach levels [sampled_levels $output {sel_shift sel_neg sel_x sel_xl}] node [deck::samples $output sel_m] {
-        lassign [split $levels ""] shift neg x xl
-        set selected [expr {$shift ? $xl : $x}]
-        lappend vectors [expr {abs($node - 1.2 * $selected) > 0.05}]$levels
+# Each vector is held twice, first with X and XL inverted, so that M and
+# SEL_N must cross to the other rail in every vector.
+test rails-6.10 {every vector follows the same vector with X and XL inverted} -body {
+    set vectors [sampled_levels [cell_output tt] {sel_zero sel_shift sel_neg sel_x sel_xl}]
+    set wrong {}
+    foreach {entered_from vector} $vectors {
+        if {$entered_from ne "[string range $vector 0 2][string map {0 1 1 0} [string range $vector 3 4]]"} {
+            lappend wrong $entered_from>$vector
+        }
     }
-    list [llength $vectors] [llength [lsort -unique $vectors]] [percent [rails_figure $output hb_booth_sel_1]]
-} -result {32 32 8.333}
+    set count {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend count [format %05b $k]
+    }
+    list [llength $vectors] [expr {[lmap {- vector} $vectors {set vector}] eq $count}] $wrong
+} -result {64 1 {}}
 
 test rails-6.11 {the broken selector lacks the PMOS of X's transmission gate and nothing else} -body {
     set netlist [deck::extracted rails hb_booth_sel_1]
@@ -474,11 +488,13 @@ test rails-6.13 {the selector keeps its nodes within 5% of their rails at every 
 } -result {1 1 1}
 
 # Without the PMOS gated by SHIFT, M takes X through the NMOS alone while
-# SHIFT is low, so with X high it stops a threshold below VDD.
+# SHIFT is low. Each vector with SHIFT low and X high is entered from the
+# same vector with X low, so in its second hold M stops a threshold below
+# VDD.
 test rails-6.14 {the selector without the PMOS of X's transmission gate lies far past 5} -body {
     set output [run_rails selector_broken $corners(tt) hb_booth_sel_1 [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1]]
     set short {}
-    foreach levels [sampled_levels $output {sel_shift sel_x}] node [deck::samples $output sel_m] {
+    foreach {- levels} [sampled_levels $output {sel_shift sel_x}] {- node} [deck::samples $output sel_m] {
         if {$levels eq "01"} {
             lappend short [expr {$node > 0.4 && $node < 1.0}]
         }
