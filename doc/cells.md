@@ -98,6 +98,50 @@ Figures from `tclsh scripts/compare.tcl -jobs 8 signoff/huddle_booth.limits.toml
 No input of `hb_xor_xnor2_1` feeds pass-device diffusion in its extracted netlist: each pin reaches only gates, so a real driver sees the gate load that the Liberty's pin capacitance gives, and there is no driver effect to measure.
 <!-- end of driver effect -->
 
+## hb_booth_enc_1
+
+The encoder is the MUX-AND encoder of the thesis ("64 x 64 Bit Multiplier Using Pass Logic", Section 4.5) for the Booth group (B2, B1, B0) = (y(2i+1), y(2i), y(2i-1)). It gives NEG = B2, SHIFT = !(B1 ^ B0) and ZERO = !(B2 ^ B1) & SHIFT, the thesis's Neg, SFT and W. The recoded digit is zero for 000 and 111, where ZERO is 1, and the row's correction bit is NEG & !ZERO, because NEG is 1 for 111 as well.
+
+| device | type | gate | between | W (um) |
+| --- | --- | --- | --- | --- |
+| MNB2, MPB2 | inverter to B2_N | B2 | | 0.42, 0.68 |
+| MNB0, MPB0 | inverter to B0_N | B0 | | 0.42, 0.68 |
+| MNB1, MPB1 | inverter to B1_N | B1 | | 0.68, 1.10 |
+| MNT, MPT | inverter to B1_T | B1_N | | 0.68, 1.10 |
+| MNS1, MPS1 | transmission gate, on for B0 = 0 | B0_N, B0 | SHIFT_N and B1_T | 0.42, 0.68 |
+| MNS2, MPS2 | transmission gate, on for B0 = 1 | B0, B0_N | SHIFT_N and B1_N | 0.42, 0.68 |
+| MNU1, MPU1 | transmission gate, on for B2 = 0 | B2_N, B2 | U_N and B1_T | 0.42, 0.68 |
+| MNU2, MPU2 | transmission gate, on for B2 = 1 | B2, B2_N | U_N and B1_N | 0.42, 0.68 |
+| MNN, MPN | inverter to NEG | B2_N | | 0.68, 1.10 |
+| MNH, MPH | inverter to SHIFT | SHIFT_N | | 0.68, 1.10 |
+| MNZ1, MNZ2, MPZ1, MPZ2 | NOR2 to ZERO | SHIFT_N, U_N | | 0.42, 1.10 in series |
+
+Two transmission-gate multiplexers form the two XORs: SHIFT_N = B0 ? B1_N : B1_T is B1 ^ B0, and U_N = B2 ? B1_N : B1_T is B2 ^ B1, the complement of the thesis's U. The AND of the thesis (W = U & SFT) is the NOR of the two XOR nodes. Both multiplexers pass the same two restored levels of B1, so every pass node is driven through an open transmission gate to a full rail in every input state, and no node is held by feedback. B0 and B2 only switch gates, and B1 reaches the pass network through its own two inverters, so every pin loads its driver with gate charge alone. The outputs are restored by two inverters and a NOR gate, and each is sized like `hb_inv_1` (the NOR's series PMOS at the full band width). The port order is B2, B1, B0, NEG, SHIFT, ZERO, VDD, VSS, and the description names SHIFT_N and U_N as probes.
+
+The thesis's encoder builds the two XORs from its feedback XOR-XNOR gate and counts 16 transistors. Ours has 24. Six go to the input inverters of B2 and B0, which the multiplexers need as select complements anyway, four to the two levels of B1, and the rest restore the outputs. We did not use the feedback gate here: the encoder's outputs fan out to a whole row of selectors, and in `hb_xor_xnor2_1` the same loop costs 4 ns at ss and -40 C.
+
+## hb_booth_sel_1
+
+The selector gives one bit of a partial product, PP = !ZERO & ((SHIFT ? XL : X) ^ NEG), where X is x(n) and XL is x(n-1). It is the selector of the thesis's MUX-AND design (Section 4.5): a transmission-gate multiplexer, an XOR with NEG, and a NOR output stage, which is static here.
+
+| device | type | gate | between | W (um) |
+| --- | --- | --- | --- | --- |
+| MNS, MPS | inverter to SHIFT_N | SHIFT | | 0.42, 0.68 |
+| MNG, MPG | inverter to NEG_N | NEG | | 0.42, 0.68 |
+| MNX, MPX | transmission gate, on for SHIFT = 0 | SHIFT_N, SHIFT | M and X | 0.42, 0.68 |
+| MNL, MPL | transmission gate, on for SHIFT = 1 | SHIFT, SHIFT_N | M and XL | 0.42, 0.68 |
+| MNP, MPP | transmission gate, on for NEG = 1 | NEG, NEG_N | SEL_N and M | 0.42, 0.68 |
+| MNI, MPI | inverter powered from NEG and NEG_N | M | SEL_N and NEG, SEL_N and NEG_N | 0.42, 0.68 |
+| MNZ, MNO, MPZ, MPO | NOR2 to PP | ZERO, SEL_N | | 0.42, 1.10 in series |
+
+M is the multiplexer's output. SEL_N is the XNOR of M and NEG: for NEG = 1 the transmission gate passes M, and for NEG = 0 the pair MNI and MPI, whose sources sit on NEG (0) and NEG_N (1), inverts M. With NEG = 1 the pair's sources are reversed and it drives SEL_N weakly toward the same level that the open gate passes, so the two never fight. PP is the NOR of ZERO and SEL_N. Every pass node is driven to a full rail through an open transmission gate or a complementary pair in every input state. X and XL feed the multiplexer's diffusion, and NEG feeds the pair's, so these three are passed inputs, and their driver effect is given below. The port order is X, XL, NEG, SHIFT, ZERO, PP, VDD, VSS, and the description names M and SEL_N as probes.
+
+The thesis counts 13 transistors for its selector, with a transmission-gate NOR and without the select inverters. Ours has 16: the inverters for SHIFT_N and NEG_N, which the selector needs because the encoder gives one rail of each, and the four devices of the static NOR, which restores PP.
+
+## Recoding
+
+`benches/recoding.sp` drives one `hb_booth_enc_1` into one `hb_booth_sel_1`, whose PP is loaded by an `hb_inv_1`, through all 32 combinations of (B2, B1, B0, X, XL) as a binary count, 5 ns each. It reads every level 0.5 ns before the next change and counts a mismatch wherever PP is not within 10% of VDD of the value that the radix-4 recoding table gives: 0 for the digit 0, X for +1, XL for +2, and their complements for -1 and -2. The digits are those of the thesis's Table 2 (Chapter 2), for the groups 000 to 111 in that table's bit order. The correction bit NEG & !ZERO is checked once for each group against the digit's sign. signoff runs the bench at every corner on the extracted netlists, and the spec rows `recoding` and `correction` hold both counts at 0.
+
 ## Rules for cells not drawn yet
 
 These rules bind the cells when they are drawn. The cases behind them are in the project's design review.
