@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797726082
+timestamp 1797726377
 << error_p >>
 rect -26 252 0 512
 << nwell >>
@@ -252,14 +252,14 @@ rect 662 444 694 454
 rect 40 404 50 436
 rect 82 404 92 436
 rect 152 360 184 370
-rect 84 273 116 278
-rect 19 268 116 273
+rect 19 278 77 357
+rect 19 268 116 278
 rect 19 236 84 268
-rect 19 231 116 236
-rect 84 226 116 231
+rect 19 226 116 236
 rect 152 260 184 328
 rect 254 360 286 370
 rect 152 250 215 260
+rect 19 147 77 226
 rect 152 218 183 250
 rect 152 208 215 218
 rect 152 100 184 208
@@ -295,6 +295,7 @@ rect 1455 404 1517 436
 rect 1413 394 1517 404
 rect 1004 322 1166 354
 rect 1198 322 1208 354
+rect 1459 315 1517 394
 rect 1395 276 1427 286
 rect 832 244 1395 276
 rect 40 68 50 100
@@ -318,7 +319,7 @@ rect 1138 166 1166 198
 rect 1138 156 1198 166
 rect 1260 198 1325 208
 rect 1260 166 1293 198
-rect 1480 168 1512 394
+rect 1480 168 1512 315
 rect 934 100 966 144
 rect 1138 100 1170 156
 rect 1260 147 1325 166
