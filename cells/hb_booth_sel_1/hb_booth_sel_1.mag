@@ -343,21 +343,21 @@ rect 1259 28 1291 68
 rect 1463 28 1495 68
 rect 0 -28 1536 28
 << labels >>
-flabel metal1 307 147 365 189 0 FreeSans 256 0 0 0 X
+flabel metal1 307 147 365 189 0 FreeSans 160 0 0 0 X
 port 1 nsew signal input
-flabel metal1 499 315 557 357 0 FreeSans 256 0 0 0 XL
+flabel metal1 499 315 557 357 0 FreeSans 160 0 0 0 XL
 port 2 nsew signal input
-flabel metal1 979 147 1037 189 0 FreeSans 256 0 0 0 NEG
+flabel metal1 979 147 1037 189 0 FreeSans 160 0 0 0 NEG
 port 3 nsew signal input
-flabel metal1 19 231 77 273 0 FreeSans 256 0 0 0 SHIFT
+flabel metal1 19 231 77 273 0 FreeSans 160 0 0 0 SHIFT
 port 4 nsew signal input
-flabel metal1 1267 147 1325 189 0 FreeSans 256 0 0 0 ZERO
+flabel metal1 1267 147 1325 189 0 FreeSans 160 0 0 0 ZERO
 port 5 nsew signal input
-flabel metal1 1459 399 1517 441 0 FreeSans 256 0 0 0 PP
+flabel metal1 1459 399 1517 441 0 FreeSans 160 0 0 0 PP
 port 6 nsew signal output
-flabel metal1 0 560 1536 616 0 FreeSans 256 0 0 0 VDD
+flabel metal1 0 560 1536 616 0 FreeSans 160 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 -28 1536 28 0 FreeSans 256 0 0 0 VSS
+flabel metal1 0 -28 1536 28 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
 string MASKHINTS_PSD 0 252 1536 596
