@@ -465,11 +465,11 @@ test rails-6.10 {every vector follows the same vector with X and XL inverted} -b
             lappend wrong $entered_from>$vector
         }
     }
-    set count {}
+    set binary_count {}
     for {set k 0} {$k < 32} {incr k} {
-        lappend count [format %05b $k]
+        lappend binary_count [format %05b $k]
     }
-    list [llength $vectors] [expr {[lmap {- vector} $vectors {set vector}] eq $count}] $wrong
+    list [llength $vectors] [expr {[lmap {- vector} $vectors {set vector}] eq $binary_count}] $wrong
 } -result {64 1 {}}
 
 test rails-6.11 {the broken selector lacks the PMOS of X's transmission gate and nothing else} -body {
