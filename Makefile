@@ -20,6 +20,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_CELLS := sg13g2_buf_1 sg13g2_xor2_1 sg13g2_xnor2_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 COMPARED := hb_xor_xnor2_1
+EFFECT_CELLS := hb_booth_enc_1 hb_booth_sel_1
 COMPARISON := scripts/compare.tcl $(foreach name,engine cell limits,scripts/char/$(name).tcl) scripts/tcl_file.tcl
 
 .PHONY: all layout extract characterise verilog views comparison test own-tests kit-extract signoff signoff-domino clean
@@ -84,8 +85,12 @@ $(KIT_EXTRACTED) &: signoff/kit_reference.toml
 	@echo "extracted $(KIT_CELLS)"
 
 comparison: $(KIT_EXTRACTED) build/extracted/hb_inv_1.spice build/extracted/$(COMPARED).spice \
-	    lef/$(COMPARED).lef cells/$(COMPARED)/$(COMPARED).cdl cells/$(COMPARED)/$(COMPARED).tcl $(COMPARISON) $(LIMITS)
+	    lef/$(COMPARED).lef cells/$(COMPARED)/$(COMPARED).cdl cells/$(COMPARED)/$(COMPARED).tcl $(COMPARISON) $(LIMITS) \
+	    $(EFFECT_CELLS:%=build/extracted/%.spice) $(foreach cell,$(EFFECT_CELLS),cells/$(cell)/$(cell).tcl)
 	@tclsh scripts/compare.tcl -jobs $(JOBS) $(LIMITS) build/compare doc/comparison.md doc/cells.md
+	@for cell in $(EFFECT_CELLS); do \
+	    tclsh scripts/compare.tcl -effect $$cell -jobs $(JOBS) $(LIMITS) build/effect/$$cell doc/cells.md || exit 1; \
+	done
 
 # COMMITTED VIEWS
 views: all

@@ -397,26 +397,38 @@ proc compare::end_time {point} {
 # switching source's 50% point and its 20% to 80% slew (0 where the function
 # keeps it, -1 where it does not start or end on its side of 50%); the
 # charge of every supply; the integral of v(pin) * i(pin) at every input
-# pin; and every watched node at 90% and at 100% of the run.
+# pin; and every watched node at 90% and at 100% of the run. A bench timed
+# from the pin (origin pin) measures the delay from the switching pin's own
+# 50% point, which lets an inverting driver carry the edge, and prints the
+# pin's 20% to 80% slew last.
 proc compare::transition_body {job} {
     variable drivers
     set vdd [dict get $job corner vdd]
     set middle [number [expr {$char::delay_level * $vdd}]]
     set corner [dict create corner [dict get $job corner]]
+    set from_pin [from_pin $job]
     set lines {}
     foreach point [dict get $job points] {
         set input [dict get $point input]
+        set edge [dict get $point edge]
         set kind [dict get $job drive $input]
+        set source_edge $edge
         if {$kind ne "ideal" && [dict get $drivers $kind inverting]} {
-            error "compare: switching input $input of [dict get $job name] has an inverting driver"
+            if {!$from_pin} {
+                error "compare: switching input $input of [dict get $job name] has an inverting driver"
+            }
+            set source_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
         }
         set source [string tolower $input]_source
+        if {$from_pin} {
+            set source [string tolower $input]
+        }
         set end [end_time $point]
         set late [number [expr {0.9 * $end}]]
         set end [number $end]
         set step [number [dict get $point step]]
         lappend lines {*}[char::side_lines $corner [source_levels $job [dict get $point side]]] \
-            {*}[char::pulse_line [dict merge $corner [list input $input]] [dict get $point edge] [dict get $point slew]]
+            {*}[char::pulse_line [dict merge $corner [list input $input]] $source_edge [dict get $point slew]]
         foreach load [load_names $job] {
             lappend lines "alter $load = [number [expr {[dict get $point load] * 1e-12}]]"
         }
@@ -466,15 +478,24 @@ proc compare::transition_body {job} {
             lappend fields "\$&hb_late$number" "\$&hb_end$number"
             incr number
         }
+        if {$from_pin} {
+            lassign [char::thresholds $vdd $edge] first last
+            lappend lines "meas tran hb_pin_slew trig v($source) val=[number $first] $edge=1 targ v($source) val=[number $last] $edge=1"
+            lappend fields "\$&hb_pin_slew"
+        }
         lappend lines "echo \"HB transition [dict get $point index] [join $fields]\"" "destroy all"
     }
     join $lines \n
 }
 
+proc compare::from_pin {bench} {
+    expr {[dict exists $bench origin] && [dict get $bench origin] eq "pin"}
+}
+
 proc compare::transition_fields {bench} {
     set outputs [expr {[llength [measured $bench]] / 2}]
     expr {2 * $outputs + [llength [supplies $bench]] + [llength [dict get $bench inputs]] \
-        + 2 * [llength [watched $bench]]}
+        + 2 * [llength [watched $bench]] + [from_pin $bench]}
 }
 
 # STATIC DECK
@@ -546,6 +567,7 @@ proc compare::TransitionDone {job found} {
     set where [dict get $job title]
 
     set again {}
+    set from_pin [from_pin $job]
     foreach point [dict get $job points] {
         set index [dict get $point index]
         set values [dict get $found $index]
@@ -601,6 +623,16 @@ proc compare::TransitionDone {job found} {
                 error "compare: $where point $index: pin $input ends at the wrong rail, $level V"
             }
         }
+        set pin_slew ""
+        if {$from_pin} {
+            set pin_slew [lindex $values $at]
+            if {$pin_slew <= 0} {
+                error "compare: $where point $index: pin slew $pin_slew at [dict get $point input]"
+            }
+            if {$pin_slew < $char::edge_steps * $step} {
+                lappend short $pin_slew
+            }
+        }
 
         if {[llength $short]} {
             if {[dict get $point pass] >= $char::passes} {
@@ -623,7 +655,7 @@ proc compare::TransitionDone {job found} {
             error "compare: $where point $index: [join $stuck {, }] settled without switching"
         }
         dict set results([key $job]) points $index [dict create point $point delays $delays stuck $stuck \
-            charges $charges flows $flows levels $levels end [end_time $point]]
+            charges $charges flows $flows levels $levels end [end_time $point] pin_slew $pin_slew]
     }
     if {[llength $again]} {
         return [list [transition_job $job $again]]
@@ -765,10 +797,12 @@ proc compare::worst_effect {rows} {
     return $worst
 }
 
-# Benches of one cell at one corner, three for each arc that has a passed
-# side input: side inputs from ideal sources, and the passed ones from the
-# inverter driver with one and with four copies of the cell on it. The
-# switching input is always ideal.
+# Benches of one cell at one corner. Every arc that has a passed side input
+# or a passed switching input gets a bench with ideal sources. An arc with a
+# passed side input also gets one with the passed side inputs on inverter
+# drivers for each number of copies (role side), and an arc from a passed
+# input one with the switching input on an inverter driver, timed from the
+# pin (role switching).
 proc compare::effect_benches {description corner netlists passed} {
     variable effect_points
     variable fanouts
@@ -778,14 +812,14 @@ proc compare::effect_benches {description corner netlists passed} {
     foreach arc [cell::arcs $description] {
         set related [dict get $arc related]
         set pin [dict get $arc pin]
-        set static [lsearch -all -inline -exact -not $inputs $related]
         set statics_passed {}
-        foreach input $static {
-            if {$input in $passed} {
+        foreach input $inputs {
+            if {$input ne $related && $input in $passed} {
                 lappend statics_passed $input
             }
         }
-        if {[llength $statics_passed] == 0} {
+        set switching_passed [expr {$related in $passed}]
+        if {[llength $statics_passed] == 0 && !$switching_passed} {
             continue
         }
         set points {}
@@ -797,19 +831,27 @@ proc compare::effect_benches {description corner netlists passed} {
                 incr index
             }
         }
-        set variants [list ideal 1]
-        foreach fanout $fanouts {
-            lappend variants inverter $fanout
+        set variants [list ideal ideal 1 {}]
+        foreach copies $fanouts {
+            if {[llength $statics_passed]} {
+                lappend variants side inverter $copies $statics_passed
+            }
+            if {$switching_passed} {
+                lappend variants switching inverter $copies [list $related]
+            }
         }
-        foreach {kind copies} $variants {
+        foreach {role kind copies driven} $variants {
             set drive [dict create]
             foreach input $inputs {
-                dict set drive $input [expr {$input in $statics_passed ? $kind : "ideal"}]
+                dict set drive $input [expr {$input in $driven ? $kind : "ideal"}]
             }
-            set bench [dict create name "$name $related>$pin $kind x$copies" \
+            set bench [dict create name "$name $related>$pin $role $kind x$copies" \
                 corner $corner netlists $netlists inputs $inputs drive $drive \
                 instances [list [dict create cell $name description $description copies $copies loaded [list $pin]]] \
-                points $points arc $arc variant [list $kind $copies] passed $statics_passed]
+                points $points arc $arc role $role copies $copies driven $driven]
+            if {$role eq "switching"} {
+                dict set bench origin pin
+            }
             if {$kind ne "ideal"} {
                 dict set bench contested 1
             }
@@ -819,56 +861,112 @@ proc compare::effect_benches {description corner netlists passed} {
     return $benches
 }
 
-# One row per arc, case, point and number of copies on the inverter: the
-# ideal delay, the delay with the inverter, their difference, and the energy
-# that the ideal sources of the passed side inputs delivered.
-proc compare::effect_rows {benches} {
-    variable results
-    set reference [dict create]
+# For every point of every switching bench, the same case from an ideal
+# ramp whose 20% to 80% slew is the one that the inverter gave the pin, on
+# one copy of the cell (role reference).
+proc compare::reference_benches {benches} {
+    set references {}
     foreach bench $benches {
-        if {[dict get $bench variant] eq {ideal 1}} {
-            dict set reference [list [dict get $bench arc related] [dict get $bench arc pin] [dict get $bench corner name]] $bench
+        if {[dict get $bench role] ne "switching"} {
+            continue
         }
+        set points {}
+        foreach point [dict get $bench points] {
+            set index [dict get $point index]
+            set pin_slew [dict get [bench_result $bench $index] pin_slew]
+            if {![string is double -strict $pin_slew] || $pin_slew <= 0} {
+                error "compare: [key $bench] point $index has no pin slew"
+            }
+            lappend points [point $index [dict get $point input] [dict get $point edge] [dict get $point side] \
+                [number [expr {$pin_slew * 1e9}]] [dict get $point load]]
+        }
+        set arc [dict get $bench arc]
+        set drive [dict map {input kind} [dict get $bench drive] {set kind ideal}]
+        set instances [lmap instance [dict get $bench instances] {dict replace $instance copies 1}]
+        lappend references [dict replace [dict remove $bench contested] \
+            name "[dict get [lindex $instances 0] cell] [dict get $arc related]>[dict get $arc pin] reference ideal x[dict get $bench copies]" \
+            drive $drive instances $instances points $points role reference driven {}]
+    }
+    return $references
+}
+
+proc compare::arc_key {bench {role ""}} {
+    if {$role eq ""} {
+        set role [dict get $bench role]
+    }
+    list $role [dict get $bench arc related] [dict get $bench arc pin] [dict get $bench corner name] [dict get $bench copies]
+}
+
+proc compare::bench_result {bench index} {
+    variable results
+    set key [key $bench]
+    if {![info exists results($key)] || ![dict exists $results($key) points $index]} {
+        error "compare: $key has no result for point $index"
+    }
+    dict get $results($key) points $index
+}
+
+# One row per role, arc, case, point and number of copies on the inverter.
+# A side row holds the ideal delay, the delay with the inverters, their
+# difference, and the energy that the ideal sources of the passed side
+# inputs delivered. A switching row holds the delay from the pin with the
+# inverter, the ideal delay at the pin's slew as its reference, the ideal
+# delay at the table's slew, the pin's slew, and the energy that the
+# switching input's ideal source delivered at the table's slew.
+proc compare::effect_rows {benches} {
+    set found [dict create]
+    foreach bench $benches {
+        dict set found [arc_key $bench] $bench
     }
     set rows {}
     foreach bench $benches {
-        lassign [dict get $bench variant] kind copies
-        if {$kind eq "ideal"} {
+        set role [dict get $bench role]
+        if {$role ni {side switching}} {
             continue
         }
         set arc [dict get $bench arc]
-        set reference_key [list [dict get $arc related] [dict get $arc pin] [dict get $bench corner name]]
-        if {![dict exists $reference $reference_key]} {
+        set ideal_key [arc_key [dict replace $bench copies 1] ideal]
+        if {![dict exists $found $ideal_key]} {
             error "compare: no ideal-source bench beside [key $bench]"
         }
-        set ideal [dict get $reference $reference_key]
+        set ideal [dict get $found $ideal_key]
+        if {$role eq "switching"} {
+            set reference_key [arc_key $bench reference]
+            if {![dict exists $found $reference_key]} {
+                error "compare: no reference bench beside [key $bench]"
+            }
+            set reference [dict get $found $reference_key]
+        }
         lassign [measured $bench] node tree
         foreach point [dict get $bench points] {
             set index [dict get $point index]
-            foreach candidate [list $bench $ideal] {
-                if {![dict exists $results([key $candidate]) points $index]} {
-                    error "compare: [key $candidate] has no result for point $index"
-                }
-            }
-            set result [dict get $results([key $bench]) points $index]
-            set reference_result [dict get $results([key $ideal]) points $index]
-            set delay [dict get $reference_result delays $node]
+            set result [bench_result $bench $index]
+            set ideal_result [bench_result $ideal $index]
+            set nominal [dict get $ideal_result delays $node]
+            set row [dict create role $role corner [dict get $bench corner name] corner_vdd [dict get $bench corner vdd] \
+                related [dict get $arc related] edge [dict get $point edge] \
+                pin [dict get $arc pin] out [output_edge $tree $point] side [dict get $point side] \
+                slew [dict get $point slew] load [dict get $point load] copies [dict get $bench copies]]
             set energy 0.0
             set levels [dict create]
-            foreach input [dict get $bench passed] {
-                set energy [expr {$energy + [dict get $reference_result flows $input]}]
+            foreach input [dict get $bench driven] {
+                set energy [expr {$energy + [dict get $ideal_result flows $input]}]
                 dict set levels $input [dict get $result levels $input]
+            }
+            if {$role eq "switching"} {
+                set delay [dict get [bench_result $reference $index] delays $node]
+                dict set row nominal $nominal
+                dict set row pin_slew [dict get $result pin_slew]
+            } else {
+                set delay $nominal
             }
             if {$node in [dict get $result stuck]} {
                 set driven Inf
             } else {
                 set driven [dict get $result delays $node]
             }
-            lappend rows [dict create corner [dict get $bench corner name] corner_vdd [dict get $bench corner vdd] \
-                related [dict get $arc related] edge [dict get $point edge] \
-                pin [dict get $arc pin] out [output_edge $tree $point] side [dict get $point side] \
-                slew [dict get $point slew] load [dict get $point load] copies $copies \
-                delay $delay driven $driven difference [expr {$driven - $delay}] energy $energy levels $levels]
+            lappend rows [dict merge $row [dict create delay $delay driven $driven \
+                difference [expr {$driven - $delay}] energy $energy levels $levels]]
         }
     }
     unreachable $rows
@@ -922,7 +1020,7 @@ proc compare::Edge {row} {
 }
 
 proc compare::Group {row} {
-    list [dict get $row corner] [dict get $row copies] [dict get $row slew] [dict get $row load]
+    list [dict get $row role] [dict get $row corner] [dict get $row copies] [dict get $row slew] [dict get $row load]
 }
 
 proc compare::State {levels} {
@@ -930,9 +1028,22 @@ proc compare::State {levels} {
 }
 
 # RUN
-proc compare::run {benches static workers work} {
+# The references of the switching benches, which need their pin slews,
+# run after them.
+proc compare::run_references {benches workers work} {
+    set references [reference_benches $benches]
+    if {[llength $references]} {
+        run $references {} $workers $work 0
+    }
+    return $references
+}
+
+# A run that is not fresh keeps the results of the runs before it.
+proc compare::run {benches static workers work {fresh 1}} {
     variable results
-    array unset results
+    if {$fresh} {
+        array unset results
+    }
     set jobs {}
     foreach bench $benches {
         set results([key $bench]) [dict create points {}]
@@ -1000,27 +1111,26 @@ proc compare::table {header rows} {
     join $lines \n
 }
 
-# The text between the driver-effect markers of a hand-written file is
-# replaced, and nothing else.
-namespace eval compare {
-    variable section_start "<!-- driver effect: generated by scripts/compare.tcl, do not edit by hand -->"
-    variable section_end "<!-- end of driver effect -->"
+# The text between one cell's driver-effect markers of a hand-written file
+# is replaced, and nothing else.
+proc compare::markers {cell} {
+    list "<!-- driver effect of $cell: generated by scripts/compare.tcl, do not edit by hand -->" \
+        "<!-- end of the driver effect of $cell -->"
 }
 
-proc compare::replace_section {text section} {
-    variable section_start
-    variable section_end
+proc compare::replace_section {text cell section} {
+    lassign [markers $cell] section_start section_end
     set first [string first $section_start $text]
     set last [string first $section_end $text]
     if {$first < 0 || $last < 0} {
-        error "compare: the driver-effect markers are missing"
+        error "compare: the driver-effect markers of $cell are missing"
     }
     if {[string first $section_start $text [expr {$first + 1}]] >= 0
             || [string first $section_end $text [expr {$last + 1}]] >= 0} {
-        error "compare: a driver-effect marker is given twice"
+        error "compare: a driver-effect marker of $cell is given twice"
     }
     if {$last < $first} {
-        error "compare: the driver-effect markers are out of order"
+        error "compare: the driver-effect markers of $cell are out of order"
     }
     set head [string range $text 0 [expr {$first + [string length $section_start] - 1}]]
     set tail [string range $text $last end]
@@ -1164,8 +1274,9 @@ proc compare::comparison_text {run figures effect} {
     join $lines \n
 }
 
+# The case of a row, alike for every number of cells on the inverter.
 proc compare::effect_case {row} {
-    dict remove $row copies driven difference levels unreached
+    lmap field {role corner related edge pin out side slew load} {dict get $row $field}
 }
 
 # Picoseconds of a difference, or "fails" where the output did not switch.
@@ -1180,28 +1291,31 @@ proc compare::cell_count {copies} {
     expr {$copies == 1 ? "one cell" : "$copies cells"}
 }
 
+proc compare::names_text {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
 proc compare::effect_where {row {cells 1}} {
-    set text "[dict get $row related] to [dict get $row pin] [dict get $row out] with [side_text [dict get $row side]] at [dict get $row corner], [dict get $row slew] ns and [dict get $row load] pF"
+    set text "[dict get $row related] to [dict get $row pin] [dict get $row out]"
+    if {[dict size [dict get $row side]]} {
+        append text " with [side_text [dict get $row side]]"
+    }
+    append text " at [dict get $row corner], [dict get $row slew] ns and [dict get $row load] pF"
     if {$cells} {
         append text ", with [cell_count [dict get $row copies]] on the inverter"
     }
     return $text
 }
 
-proc compare::effect_text {run rows corners} {
-    variable cell
-    variable effect_share
-    variable effect_floor
+# The verdict on the rows of one role. The worst case over every number of
+# cells decides; the worst with one cell is quoted as well, since a failure
+# with more cells gives no delay. The pins named are the inverter-driven
+# pins of the rows past their limit, in the order of inputs.
+proc compare::effect_verdict {rows inputs} {
     variable fanouts
-    set most [lindex $fanouts end]
-    if {[llength $rows] == 0} {
-        return [join [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
-            "No input of `$cell` feeds pass-device diffusion in its extracted netlist: each pin reaches only gates, so a real driver sees the gate load that the Liberty's pin capacitance gives, and there is no driver effect to measure."] \n]
-    }
-
-    # VERDICT
-    # The worst case over every number of cells decides; the worst with one
-    # cell is quoted as well, since a failure with more cells gives no delay.
     set worst [worst_effect $rows]
     set single [worst_effect [lmap row $rows {
         if {[dict get $row copies] != [lindex $fanouts 0]} continue
@@ -1240,7 +1354,7 @@ proc compare::effect_text {run rows corners} {
                 break
             }
         }
-        set sentence "The output does not reach its level before or after the edge (\"fails\" below) in [join $counts { and in }], because the cells hold the static pin between the rails against the inverter"
+        set sentence "The output does not reach its level before or after the edge (\"fails\" below) in [join $counts { and in }], because the cells hold a driven pin between the rails against the inverter"
         if {[llength $held]} {
             append sentence ", as in [effect_where $example] ([join $held {, }])"
         }
@@ -1258,28 +1372,128 @@ proc compare::effect_text {run rows corners} {
         set percent [expr {100.0 * [dict get $worst difference] / [dict get $worst delay]}]
         lappend sentences "With [cell_count [dict get $worst copies]] on the inverter it is [difference_text $worst] ps on [format %.1f [expr {[dict get $worst delay] * 1e12}]] ps ([format %+.1f $percent]%), on [effect_where $worst 0], against a limit of [format %.1f [expr {[effect_limit [dict get $worst delay]] * 1e12}]] ps."
     }
-    if {[dict get $worst driven] == Inf || ![absorbed [dict get $worst delay] [dict get $worst difference]]} {
-        lappend sentences "The block cannot absorb the driver effect, and the passed inputs must be buffered inside the cell."
-    } else {
-        lappend sentences "The block can absorb the driver effect, and the passed inputs need no buffer inside the cell."
+    set over {}
+    set all {}
+    foreach row $rows {
+        set past [expr {[dict get $row driven] == Inf || ![absorbed [dict get $row delay] [dict get $row difference]]}]
+        foreach pin [dict keys [dict get $row levels]] {
+            dict set all $pin 1
+            if {$past} {
+                dict set over $pin 1
+            }
+        }
     }
-    set verdict [join $sentences " "]
-    set lines [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." "" \
-        "Both inputs of `$cell` feed pass-device diffusion. For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty, and the static side pin is driven either by an ideal DC source or by an extracted `hb_inv_1` whose input is held at the complement. The other output is unloaded. In the columns for more cells the inverter drives the static pin of that many copies of the cell, whose switching pins share one ramp, up to the $most inputs that a driver in the block carries. The source energy is what the static pin's ideal source delivers until every node has settled (the integral of V times i). The switching input is not measured this way, because its own driver already sees the pin capacitance that the Liberty gives for the state with the gate on." \
-        "" \
-        "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation. $verdict"]
+    set order [input_order $inputs]
+    if {[dict size $over]} {
+        set pins [lsort -command $order [dict keys $over]]
+        lappend sentences "The block cannot absorb this driver effect, and [names_text $pins] must be buffered inside the cell."
+    } else {
+        set pins [lsort -command $order [dict keys $all]]
+        lappend sentences "The block can absorb this driver effect, and [names_text $pins] [expr {[llength $pins] == 1 ? "needs" : "need"}] no buffer inside the cell for it."
+    }
+    join $sentences " "
+}
 
-    # TABLES
+proc compare::input_order {inputs} {
+    list apply {{inputs first second} {
+        expr {[lsearch -exact $inputs $first] - [lsearch -exact $inputs $second]}
+    }} $inputs
+}
+
+proc compare::effect_text {run description passed rows corners} {
+    variable fanouts
+    set cell [dict get $description name]
+    set inputs [dict get $description inputs]
+    set outputs [dict get $description outputs]
+    set netlist [expr {[dict exists $run netlist] ? [dict get $run netlist] : "its extracted netlist"}]
+    set most [lindex $fanouts end]
+    set lines [list "Figures from `[dict get $run command]` at commit `[dict get $run commit]`." ""]
+    if {[llength $passed] == 0} {
+        if {[llength $rows]} {
+            error "compare: driver-effect rows for $cell, which has no passed input"
+        }
+        lappend lines "No input of `$cell` feeds pass-device diffusion in $netlist: each pin reaches only gates, so a real driver sees the gate load that the Liberty's pin capacitance gives, and there is no driver effect to measure."
+        return [join $lines \n]
+    }
+
+    # METHOD
+    set roles [dict create side {} switching {}]
+    foreach row $rows {
+        dict lappend roles [dict get $row role] $row
+    }
+    if {[llength [dict get $roles side]] + [llength [dict get $roles switching]] == 0} {
+        error "compare: no driver-effect rows for $cell, whose [names_text $passed] [expr {[llength $passed] == 1 ? "feeds" : "feed"}] pass-device diffusion"
+    }
+    set passed [lsort -command [input_order $inputs] $passed]
+    set intro "[names_text $passed] of `$cell` [expr {[llength $passed] == 1 ? "feeds" : "feed"}] pass-device diffusion in $netlist. The Liberty drives every pin from an ideal source. Below, an extracted `hb_inv_1` drives the passed pins instead"
+    if {[llength [dict get $roles side]] && [llength [dict get $roles switching]]} {
+        append intro ", where they are side inputs of an arc and where they are its switching pin."
+    } elseif {[llength [dict get $roles side]]} {
+        append intro " where they are side inputs of an arc."
+    } else {
+        append intro " where they are the switching pin of an arc."
+    }
+    if {[llength $outputs] == 1} {
+        append intro " `[lindex $outputs 0]` carries the load of the row."
+    } else {
+        append intro " The arc's output carries the load of the row, and the other [expr {[llength $outputs] == 2 ? "output is" : "outputs are"}] unloaded."
+    }
+    append intro " In the columns for more cells the inverter drives that pin of that many copies of the cell, whose other pins share their sources, up to the $most inputs that a driver in the block carries."
+    lappend lines $intro "" \
+        "We count a driver effect as absorbed by the block where the added delay stays within [format %.0f [expr {$compare::effect_share * 100}]]% of the ideal-source delay or [format %.0f [expr {$compare::effect_floor * 1e12}]] ps, whichever is larger, which is the tolerance that signoff allows between a Liberty table and its own simulation."
+
+    # PASSED SIDE PINS
+    set side_rows [dict get $roles side]
+    if {[llength $side_rows]} {
+        set several 0
+        foreach row $side_rows {
+            if {[dict size [dict get $row levels]] > 1} {
+                set several 1
+            }
+        }
+        set text "For every arc and sensitising side state the switching pin is an ideal ramp, as in the Liberty. The passed side pins are driven either by ideal DC sources or each by its own extracted `hb_inv_1` whose input is held at the complement."
+        if {$several} {
+            append text " The inverters drive every passed side pin of an arc at once, so a row does not tell which of them causes its effect."
+        }
+        append text " The source energy is what the ideal sources of the passed side pins deliver until every node has settled (the integral of V times i), summed over those pins. [effect_verdict $side_rows $inputs]"
+        lappend lines "" "#### Passed side pins" "" $text
+        set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" "difference (%)"]
+        lappend lines {*}[effect_tables $side_rows $corners $header {}]
+    }
+
+    # PASSED SWITCHING PINS
+    set switching_rows [dict get $roles switching]
+    if {[llength $switching_rows]} {
+        set related {}
+        foreach row $switching_rows {
+            if {[dict get $row related] ni $related} {
+                lappend related [dict get $row related]
+            }
+        }
+        set related [lsort -command [input_order $inputs] $related]
+        set text "For the arcs from [names_text $related] the switching pin is driven by an extracted `hb_inv_1` whose input is an ideal ramp of the row's slew with the opposite edge, and the side pins are ideal DC sources. The delay runs from the pin's own 50% point, which is the inverter's output, to the output's 50% point. The inverter gives the pin an edge of its own (\"pin slew\", 20% to 80%, with one cell), and a timing tool reads the Liberty at that slew. The reference is therefore the same case from an ideal ramp of the pin's slew (\"ideal, pin's slew\"), and every difference is taken against the reference with the same number of cells. The delay from an ideal ramp of the row's slew is given beside it (\"ideal, row's slew\"), and most of its distance from the inverter's figure is the change of slew. The source energy is what the ideal ramp of the row's slew delivers into the pin until every node has settled. [effect_verdict $switching_rows $inputs]"
+        lappend lines "" "#### Passed switching pins" "" $text
+        set header [list arc output side "slew (ns)" "load (pF)" "pin slew (ns)" "ideal, row's slew (ps)" "ideal, pin's slew (ps)" "hb_inv_1 (ps)" "difference (ps)" "difference (%)"]
+        lappend lines {*}[effect_tables $switching_rows $corners $header {pin_slew nominal}]
+    }
+    join $lines \n
+}
+
+# One table per corner of the one-cell rows of one role, with the difference
+# for each further number of cells beside each row. Extra names the fields
+# shown before the delays: pin_slew and nominal.
+proc compare::effect_tables {rows corners header extra} {
+    variable fanouts
     set others [lrange $fanouts 1 end]
     set many [dict create]
     foreach row $rows {
         dict set many [dict get $row copies] [effect_case $row] $row
     }
-    set header [list arc output side "slew (ns)" "load (pF)" "ideal (ps)" "hb_inv_1 (ps)" "difference (ps)" "difference (%)"]
     foreach copies $others {
         lappend header "[cell_count $copies], difference (ps)"
     }
     lappend header "source energy (fJ)"
+    set lines {}
     foreach corner $corners {
         set table_rows {}
         foreach row $rows {
@@ -1293,9 +1507,16 @@ proc compare::effect_text {run rows corners} {
                 set driven [format %.1f [expr {[dict get $row driven] * 1e12}]]
                 set percent [format %+.1f [expr {100.0 * [dict get $row difference] / [dict get $row delay]}]]
             }
+            set side [side_text [dict get $row side]]
             set line [list "[dict get $row related] to [dict get $row pin]" [dict get $row out] \
-                [side_text [dict get $row side]] [dict get $row slew] [dict get $row load] \
-                [format %.1f [expr {[dict get $row delay] * 1e12}]] $driven [difference_text $row] $percent]
+                [expr {$side eq "" ? "none" : $side}] [dict get $row slew] [dict get $row load]]
+            if {"pin_slew" in $extra} {
+                lappend line [format %.4f [expr {[dict get $row pin_slew] * 1e9}]]
+            }
+            if {"nominal" in $extra} {
+                lappend line [format %.1f [expr {[dict get $row nominal] * 1e12}]]
+            }
+            lappend line [format %.1f [expr {[dict get $row delay] * 1e12}]] $driven [difference_text $row] $percent
             foreach copies $others {
                 if {![dict exists $many $copies [effect_case $row]]} {
                     error "compare: no [cell_count $copies] result beside [dict get $row related] to [dict get $row pin] at [dict get $row corner]"
@@ -1304,21 +1525,69 @@ proc compare::effect_text {run rows corners} {
             }
             lappend table_rows [list {*}$line [femto [dict get $row energy]]]
         }
-        lappend lines "" "### [corner_label $corner]" "" [table $header $table_rows]
+        if {[llength $table_rows]} {
+            lappend lines "" "At [corner_label $corner]:" "" [table $header $table_rows]
+        }
     }
-    join $lines \n
+    return $lines
+}
+
+# RUNS
+proc compare::netlist_text {cell overrides} {
+    if {[dict exists $overrides $cell]} {
+        return "the netlist that the command names for it"
+    }
+    return "its extracted netlist"
+}
+
+# The driver-effect section of one cell: its benches at every corner, their
+# references, and the text between the cell's markers. Paths are relative
+# to the repository.
+proc compare::effect_command {command cell overrides limits_file work cells_path jobs} {
+    set corners [limits::corners $limits_file]
+    set description [cell::read [file join cells $cell $cell.tcl]]
+    set netlists [dict create]
+    foreach name [list $cell hb_inv_1] {
+        dict set netlists $name [file normalize [file join build extracted $name.spice]]
+    }
+    set netlists [dict merge $netlists $overrides]
+    set cells_text [tcl_file::text $cells_path compare]
+    replace_section $cells_text $cell ""
+    set passed [passed_pins [dict get $netlists $cell] $cell [dict get $description inputs]]
+
+    set benches {}
+    foreach corner $corners {
+        lappend benches {*}[effect_benches $description $corner $netlists $passed]
+    }
+    set rows {}
+    if {[llength $benches]} {
+        set started [clock milliseconds]
+        run $benches {} $jobs $work
+        set references [run_references $benches $jobs [file join $work references]]
+        puts "compare: [llength $benches] driver-effect benches and [llength $references] references in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+        set rows [effect_rows [concat $benches $references]]
+    }
+
+    set run [dict create command $command commit [revision [list $cells_path]] netlist [netlist_text $cell $overrides]]
+    char::write_file $cells_path [replace_section $cells_text $cell [effect_text $run $description $passed $rows $corners]]
+    puts "compare: wrote the driver-effect section of $cell in $cells_path"
 }
 
 # COMMAND
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     proc usage {} {
         puts stderr "usage: tclsh scripts/compare.tcl ?-jobs N? ?-netlist CELL=PATH? LIMITS WORKDIR COMPARISON_MD CELLS_MD"
+        puts stderr "       tclsh scripts/compare.tcl -effect CELL ?-jobs N? ?-netlist CELL=PATH? LIMITS WORKDIR CELLS_MD"
         exit 2
     }
     set command "tclsh scripts/compare.tcl $argv"
     set jobs [exec nproc]
     set overrides [dict create]
+    set effect_cell ""
     while {[string match -* [lindex $argv 0]]} {
+        if {[llength $argv] < 2} {
+            usage
+        }
         set argv [lassign $argv option value]
         switch -- $option {
             -jobs {set jobs $value}
@@ -1328,12 +1597,28 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
                 dict set overrides $name [file normalize $path]
             }
+            -effect {
+                if {![regexp {^[A-Za-z0-9_]+$} $value]} {
+                    usage
+                }
+                set effect_cell $value
+            }
             default usage
         }
     }
-    if {[llength $argv] != 4 || ![string is integer -strict $jobs] || $jobs < 1} {
+    if {[llength $argv] != ($effect_cell eq "" ? 4 : 3) || ![string is integer -strict $jobs] || $jobs < 1} {
         usage
     }
+
+    if {$effect_cell ne ""} {
+        lassign $argv limits_file work cells_path
+        if {[catch {compare::effect_command $command $effect_cell $overrides $limits_file $work $cells_path $jobs} message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
+
     lassign $argv limits_file work comparison_path cells_path
 
     if {[catch {
@@ -1346,7 +1631,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set netlists [dict merge $netlists $overrides]
         set cells_text [tcl_file::text $cells_path compare]
-        compare::replace_section $cells_text ""
+        compare::replace_section $cells_text $cell ""
 
         # VIEWS
         set figures [dict create corners $corners]
@@ -1403,7 +1688,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         # SIMULATION
         set started [clock milliseconds]
         compare::run [concat $benches $effect] $benches $jobs $work
-        puts "compare: [llength $benches] benches and [llength $effect] driver-effect benches in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+        set references [compare::run_references $effect $jobs [file join $work references]]
+        puts "compare: [llength $benches] benches, [llength $effect] driver-effect benches and [llength $references] references in [expr {([clock milliseconds] - $started) / 1000.0}] s"
 
         # FIGURES
         set filled {}
@@ -1422,12 +1708,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             lappend filled [dict replace $comparison entries $entries]
         }
         dict set figures comparisons $filled
-        set rows [compare::effect_rows $effect]
+        set rows [compare::effect_rows [concat $effect $references]]
 
         # DOCUMENTS
-        set run [dict create command $command commit [compare::revision [list $comparison_path $cells_path]]]
+        set run [dict create command $command commit [compare::revision [list $comparison_path $cells_path]] \
+            netlist [compare::netlist_text $cell $overrides]]
         char::write_file $comparison_path [compare::comparison_text $run $figures $rows]
-        char::write_file $cells_path [compare::replace_section $cells_text [compare::effect_text $run $rows $corners]]
+        char::write_file $cells_path [compare::replace_section $cells_text $cell \
+            [compare::effect_text $run $description $passed $rows $corners]]
         puts "compare: wrote $comparison_path and the driver-effect section of $cells_path"
     } message]} {
         puts stderr $message

@@ -198,7 +198,7 @@ test compare-3.3 {a driver that speeds the arc up is absorbed} -body {
 
 proc effect_row {copies difference side levels} {
     set driven [expr {$difference == Inf ? Inf : 100e-12 + $difference}]
-    dict create corner tt corner_vdd 1.2 related A edge rise pin Z out rise side $side slew 0.0966 load 0.0234 \
+    dict create role side corner tt corner_vdd 1.2 related A edge rise pin Z out rise side $side slew 0.0966 load 0.0234 \
         copies $copies delay 100e-12 driven $driven difference $difference energy 1e-15 levels $levels
 }
 
@@ -212,28 +212,30 @@ proc effect_rows {differences {side {B 0}}} {
 }
 
 set run {command {tclsh scripts/compare.tcl} commit abc1234}
+set pair [dict create name hb_pair inputs {A B} outputs {Z ZN} probes {} precharge {} \
+    pins {A {direction input function {}} B {direction input function {}} Z {direction output function A^B} ZN {direction output function !(A^B)}}]
 
 test compare-3.4 {just inside the limit the text says the block can absorb it} -body {
-    set text [compare::effect_text $run [effect_rows {1 4.99e-12 2 4.9e-12 3 4.9e-12 4 4.9e-12}] [list $typical]]
-    list [string match "*With one cell on the inverter the worst effect is +5.0 ps on 100.0 ps (+5.0%)*against a limit of 5.0 ps there. The block can absorb the driver effect*" $text] \
+    set text [compare::effect_text $run $pair {B} [effect_rows {1 4.99e-12 2 4.9e-12 3 4.9e-12 4 4.9e-12}] [list $typical]]
+    list [string match "*With one cell on the inverter the worst effect is +5.0 ps on 100.0 ps (+5.0%)*against a limit of 5.0 ps there. The block can absorb this driver effect, and B needs no buffer*" $text] \
         [string match "*cannot*" $text] \
         [string match {*| A to Z | rise | B = 0 | 0.0966 | 0.0234 | 100.0 | 105.0 | +5.0 | +5.0 | +4.9 | +4.9 | +4.9 | 1.0 |*} $text]
 } -result {1 0 1}
 
 test compare-3.5 {just past the limit the text says the block cannot absorb it} -body {
-    set text [compare::effect_text $run [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 5.01e-12}] [list $typical]]
-    string match "*With 4 cells on the inverter it is +5.0 ps on 100.0 ps (+5.0%)*. The block cannot absorb the driver effect, and the passed inputs must be buffered*" $text
+    set text [compare::effect_text $run $pair {B} [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 5.01e-12}] [list $typical]]
+    string match "*With 4 cells on the inverter it is +5.0 ps on 100.0 ps (+5.0%)*. The block cannot absorb this driver effect, and B must be buffered*" $text
 } -result 1
 
 test compare-3.6 {an output that fails is reported with the level its pin is held at} -body {
     set rows [concat [effect_rows {1 4.9e-12 2 4.9e-12 3 4.9e-12 4 Inf}] [effect_rows {1 1e-12 2 1e-12 3 Inf 4 Inf} {B 1}]]
-    set text [compare::effect_text $run $rows [list $typical]]
-    list [string match "*(\"fails\" below) in 1 of the 2 cases with 3 cells on the inverter and in all 2 cases with 4 cells on the inverter, because*(B at 0.38 V).*The block cannot absorb the driver effect*" $text] \
+    set text [compare::effect_text $run $pair {B} $rows [list $typical]]
+    list [string match "*(\"fails\" below) in 1 of the 2 cases with 3 cells on the inverter and in all 2 cases with 4 cells on the inverter, because*(B at 0.38 V).*The block cannot absorb this driver effect*" $text] \
         [string match {*| 104.9 | +4.9 | +4.9 | +4.9 | +4.9 | fails | 1.0 |*} $text]
 } -result {1 1}
 
 test compare-3.7 {a one-cell row with no row for more cells beside it fails} -body {
-    compare::effect_text $run [effect_rows {1 4.9e-12}] [list $typical]
+    compare::effect_text $run $pair {B} [effect_rows {1 4.9e-12}] [list $typical]
 } -returnCodes error -result {compare: no 2 cells result beside A to Z at tt}
 
 test compare-3.8 {the summary names the fewest cells that fail, in either order} -body {
@@ -251,10 +253,10 @@ test compare-3.10 {a driver-effect bench without its results fails} -body {
         set compare::results([compare::key $bench]) [dict create points {}]
     }
     compare::effect_rows $benches
-} -returnCodes error -result {compare: hb_probe A>Y inverter x1 at tt has no result for point 0}
+} -returnCodes error -result {compare: hb_probe A>Y side inverter x1 at tt has no result for point 0}
 
 proc edge_row {related edge side driven} {
-    dict create corner tt copies 3 slew 0.0966 load 0.0234 related $related edge $edge side $side \
+    dict create role side corner tt copies 3 slew 0.0966 load 0.0234 related $related edge $edge side $side \
         driven $driven difference 0.0
 }
 
@@ -419,18 +421,219 @@ test compare-5.16 {the commit is marked where anything but the generated files h
 } -result {1 1 1}
 
 # DOCUMENT SECTION
-set hand "# Cells\n\nHand text.\n\n$compare::section_start\nold figures\n$compare::section_end\n\nMore hand text.\n"
+lassign [compare::markers hb_first] first_start first_end
+lassign [compare::markers hb_second] second_start second_end
+set hand "# Cells\n\nHand text.\n\n$first_start\nold figures\n$first_end\n\n$second_start\nsecond figures\n$second_end\n\nMore hand text.\n"
 
-test compare-5.14 {only the text between the markers is replaced} -body {
-    set text [compare::replace_section $hand "new figures"]
-    list [string map [list "new figures" "old figures"] $text] [string first "old figures" $text]
-} -result [list $hand -1]
+test compare-5.14 {only the text between the named cell's markers is replaced} -body {
+    set text [compare::replace_section $hand hb_first "new figures"]
+    list [string map [list "new figures" "old figures"] $text] [string first "old figures" $text] \
+        [string first "second figures" $text] [string first "second figures" [compare::replace_section $hand hb_second x]]
+} -result [list $hand -1 [string first "second figures" $hand] -1]
 
 test compare-5.15 {a missing, doubled or reversed marker fails} -body {
-    list [catch {compare::replace_section [string map [list $compare::section_end ""] $hand] x} first] $first \
-        [catch {compare::replace_section "$hand$compare::section_start\n" x} second] $second \
-        [catch {compare::replace_section "$compare::section_end\n$compare::section_start\n" x} third] $third
-} -result {1 {compare: the driver-effect markers are missing} 1 {compare: a driver-effect marker is given twice} 1 {compare: the driver-effect markers are out of order}}
+    list [catch {compare::replace_section [string map [list $first_end ""] $hand] hb_first x} first] $first \
+        [catch {compare::replace_section "$hand$first_start\n" hb_first x} second] $second \
+        [catch {compare::replace_section "$first_end\n$first_start\n" hb_first x} third] $third \
+        [catch {compare::replace_section $hand hb_third x} fourth] $fourth
+} -result {1 {compare: the driver-effect markers of hb_first are missing} 1 {compare: a driver-effect marker of hb_first is given twice} 1 {compare: the driver-effect markers of hb_first are out of order} 1 {compare: the driver-effect markers of hb_third are missing}}
+
+test compare-5.17 {a cell whose name begins another's has markers of its own} -body {
+    set text [string map [list hb_first hb_first_2] $hand]
+    list [catch {compare::replace_section $text hb_first x} message] $message
+} -result {1 {compare: the driver-effect markers of hb_first are missing}}
+
+# SWITCHING PINS AND REFERENCES
+set selector [cell::read [file join $root cells hb_booth_sel_1 hb_booth_sel_1.tcl]]
+set encoder [cell::read [file join $root cells hb_booth_enc_1 hb_booth_enc_1.tcl]]
+set pass_netlist [file join $root tests cases hb_pass.spice]
+proc pass_cell {{name hb_pass}} {
+    dict create name $name role logic inputs A outputs Y probes {} precharge {} \
+        pins {A {direction input function {}} Y {direction output function !A}}
+}
+
+proc pass_benches {{name hb_pass}} {
+    compare::effect_benches [pass_cell $name] $::typical \
+        [dict merge [netlists hb_inv_1] [list $name $::pass_netlist]] {A}
+}
+
+proc role_bench {benches role copies} {
+    foreach bench $benches {
+        if {[dict get $bench role] eq $role && [dict get $bench copies] == $copies} {
+            return $bench
+        }
+    }
+    error "no $role bench with $copies copies"
+}
+
+test compare-7.1 {the selector's arcs get side benches wherever a side input is passed, and switching benches from X, XL and NEG only} -body {
+    set benches [compare::effect_benches $selector $typical {} {NEG X XL}]
+    set roles [dict create]
+    foreach bench $benches {
+        dict incr roles [dict get $bench role]
+    }
+    set switching [lmap bench $benches {
+        if {[dict get $bench role] ne "switching" || [dict get $bench copies] != 1} continue
+        list [dict get $bench arc related] [dict filter [dict get $bench drive] value inverter] [dict get $bench origin]
+    }]
+    set side [lmap bench $benches {
+        if {[dict get $bench role] ne "side" || [dict get $bench copies] != 4} continue
+        list [dict get $bench arc related] [dict keys [dict filter [dict get $bench drive] value inverter]]
+    }]
+    list $roles $switching $side [llength [compare::effect_benches $encoder $typical {} {}]]
+} -result {{ideal 5 side 20 switching 12} {{X {X inverter} pin} {XL {XL inverter} pin} {NEG {NEG inverter} pin}} {{X {XL NEG}} {XL {X NEG}} {NEG {X XL}} {SHIFT {X XL NEG}} {ZERO {X XL NEG}}} 0}
+
+test compare-7.2 {a switching bench ramps the inverter's input the other way and times the delay and the slew at the pin} -body {
+    set bench [role_bench [pass_benches] switching 1]
+    set point [lindex [dict get $bench points] 0]
+    set text [dict get [compare::transition_job $bench [list $point]] text]
+    list [dict get $point edge] [regexp {alter @vin_a\[pulse\] = \[ 1.2 0 } $text] \
+        [regexp {trig v\(a\) val=0.6 rise=1 targ v\(c1_1_y\) val=0.6 fall=1} $text] \
+        [regexp {meas tran hb_pin_slew trig v\(a\) val=0.24 rise=1 targ v\(a\) val=0.96 rise=1} $text] \
+        [regexp {a_source} [lindex [regexp -all -inline {meas tran hb_delay\S* [^\n]*} $text] 0]]
+} -result {rise 1 1 1 0}
+
+# Fields: delay and slew of Y, the inverter's and the cell's charge, the
+# flow into A, A, the inverter's output and Y at 90% and 100% of the run,
+# and the pin's slew. The point's step is 3.1 ps, so ten steps are 31 ps.
+proc switching_values {pin_slew} {
+    list 0 [list 1e-10 5e-11 -1e-14 -1e-14 1e-15 1.2 1.2 1.2 1.2 0 0 $pin_slew]
+}
+
+proc switching_job {} {
+    set bench [role_bench [pass_benches] switching 1]
+    compare::transition_job $bench [lrange [dict get $bench points] 0 0]
+}
+
+test compare-7.3 {a pin edge of ten steps is kept with its slew, one just under runs again finer} -body {
+    set job [switching_job]
+    set step [dict get [lindex [dict get $job points] 0] step]
+    set kept [done $job [switching_values [expr {10 * $step}]]]
+    set slew [dict get [result $job 0] pin_slew]
+    set again [done $job [switching_values [expr {10 * $step * 0.999}]]]
+    list [llength $kept] [expr {$slew == 10 * $step}] [llength $again] [dict get [lindex [dict get [lindex $again 0] points] 0] pass]
+} -result {0 1 1 2}
+
+test compare-7.4 {a pin slew of zero fails, and so does a result line without it} -body {
+    set job [switching_job]
+    list [catch {done $job [switching_values 0]} first] $first \
+        [catch {char::read_output "HB transition 0 [lrange [lindex [switching_values 3e-11] 1] 0 end-1]\n" \
+            [dict get $job kind] [dict get $job fields] [dict get $job indices]} second] $second
+} -result {1 {compare: transitions of hb_pass A>Y switching inverter x1 at tt point 0: pin slew 0 at A} 1 {char: unreadable result line 1: HB transition 0 1e-10 5e-11 -1e-14 -1e-14 1e-15 1.2 1.2 1.2 1.2 0 0}}
+
+# Results for every point of a bench: the delay of Y, and the flow into A
+# and the pin slew where given.
+proc fake_results {bench delay {flow 0.0} {pin_slew ""}} {
+    set compare::results([compare::key $bench]) [dict create points {}]
+    foreach point [dict get $bench points] {
+        dict set compare::results([compare::key $bench]) points [dict get $point index] \
+            [dict create point $point delays [dict create c1_1_y $delay] stuck {} charges {} \
+                flows [dict create A $flow] levels [dict create A 1.2] end 1e-8 pin_slew $pin_slew]
+    }
+}
+
+test compare-7.5 {a reference takes the pin's slew in ns, ideal sources and one copy} -body {
+    array unset compare::results
+    set switching [role_bench [pass_benches] switching 3]
+    fake_results $switching 1e-10 0.0 4.2e-11
+    set reference [lindex [compare::reference_benches [list $switching]] 0]
+    list [dict get $reference role] [dict get $reference drive] [dict get $reference origin] \
+        [dict get [lindex [dict get $reference instances] 0] copies] [dict exists $reference contested] \
+        [lsort -unique [lmap point [dict get $reference points] {dict get $point slew}]] \
+        [expr {[dict get [lindex [dict get $reference points] 0] step] == [char::ramp 0.042] / $char::ramp_steps}]
+} -result {reference {A ideal} pin 1 0 0.042 1}
+
+test compare-7.6 {a reference without its switching result or its pin slew fails} -body {
+    array unset compare::results
+    set switching [role_bench [pass_benches] switching 1]
+    set first [list [catch {compare::reference_benches [list $switching]} message] $message]
+    fake_results $switching 1e-10 0.0 ""
+    list {*}$first [catch {compare::reference_benches [list $switching]} message] $message
+} -result {1 {compare: hb_pass A>Y switching inverter x1 at tt has no result for point 0} 1 {compare: hb_pass A>Y switching inverter x1 at tt point 0 has no pin slew}}
+
+# The ideal run gives 300 ps and 7 fJ, the reference at the pin's slew
+# 200 ps, and the inverter 230 ps with one cell and 260 ps with four.
+test compare-7.7 {a switching row is timed against its reference, with the ideal delay and energy beside it} -body {
+    array unset compare::results
+    set benches [pass_benches]
+    fake_results [role_bench $benches ideal 1] 300e-12 7e-15
+    foreach copies {1 2 3 4} {
+        fake_results [role_bench $benches switching $copies] [expr {200e-12 + 30e-12 * ($copies == 1 ? 1 : $copies - 1) }] 0.0 3e-11
+    }
+    set references [compare::reference_benches $benches]
+    foreach reference $references {
+        fake_results $reference 200e-12
+    }
+    set rows [compare::effect_rows [concat $benches $references]]
+    set first [lindex $rows 0]
+    list [llength $rows] [dict get $first role] [dict get $first delay] [dict get $first nominal] [dict get $first driven] \
+        [format %.3g [dict get $first difference]] [dict get $first energy] [dict get $first pin_slew] \
+        [format %.3g [dict get [lindex $rows end] difference]]
+} -result {24 switching 200e-12 300e-12 2.3e-10 3e-11 7e-15 3e-11 9e-11}
+
+test compare-7.8 {a switching bench without its reference fails} -body {
+    array unset compare::results
+    set benches [pass_benches]
+    foreach bench $benches {
+        fake_results $bench 200e-12 0.0 3e-11
+    }
+    compare::effect_rows $benches
+} -returnCodes error -result {compare: no reference bench beside hb_pass A>Y switching inverter x1 at tt}
+
+proc switching_row {related copies difference} {
+    set driven [expr {$difference == Inf ? Inf : 100e-12 + $difference}]
+    dict create role switching corner tt corner_vdd 1.2 related $related edge rise pin PP out rise side {ZERO 0} \
+        slew 0.0966 load 0.0234 copies $copies delay 100e-12 nominal 120e-12 pin_slew 3.8e-11 driven $driven \
+        difference $difference energy 6e-15 levels [list $related 1.2]
+}
+
+set selector_inputs {X XL NEG SHIFT ZERO}
+
+test compare-7.9 {the verdict names the pins past their limit in the order of the inputs, for rows in either order} -body {
+    set rows [list [switching_row NEG 1 5.01e-12] [switching_row XL 1 4.99e-12] [switching_row X 1 6e-12] \
+        [switching_row X 2 4e-12] [switching_row XL 2 4e-12] [switching_row NEG 2 4e-12]]
+    lmap order [list $rows [lreverse $rows]] {
+        regexp -inline {The block [^.]*\.} [compare::effect_verdict $order $selector_inputs]
+    }
+} -result {{{The block cannot absorb this driver effect, and X and NEG must be buffered inside the cell.}} {{The block cannot absorb this driver effect, and X and NEG must be buffered inside the cell.}}}
+
+test compare-7.10 {just inside every limit the verdict names every driven pin as needing no buffer} -body {
+    set rows [list [switching_row NEG 1 4.99e-12] [switching_row XL 1 2e-12] [switching_row X 1 -6e-12]]
+    list [regexp -inline {The block [^.]*\.} [compare::effect_verdict $rows $selector_inputs]] \
+        [regexp -inline {The block [^.]*\.} [compare::effect_verdict [lrange $rows 0 0] $selector_inputs]]
+} -result {{{The block can absorb this driver effect, and X, XL and NEG need no buffer inside the cell for it.}} {{The block can absorb this driver effect, and NEG needs no buffer inside the cell for it.}}}
+
+test compare-7.11 {the selector's text fits a one-output cell and gives the switching columns} -body {
+    set rows {}
+    foreach copies {1 2 3 4} {
+        lappend rows [switching_row X $copies 4e-12] [effect_row $copies 1e-12 {X 0} {XL 0.0}]
+    }
+    set rows [lmap row $rows {dict replace $row pin PP}]
+    set text [compare::effect_text $run $selector {NEG X XL} $rows [list $typical]]
+    list [string match "*X, XL and NEG of `hb_booth_sel_1` feed pass-device diffusion in its extracted netlist.*" $text] \
+        [string match "*`PP` carries the load of the row.*" $text] \
+        [string match -nocase "*both inputs*" $text] [string match "*other output*" $text] \
+        [string match "*#### Passed side pins*#### Passed switching pins*For the arcs from X the switching pin*" $text] \
+        [string match {*| X to PP | rise | ZERO = 0 | 0.0966 | 0.0234 | 0.0380 | 120.0 | 100.0 | 104.0 | +4.0 | +4.0 | +4.0 | +4.0 | +4.0 | 6.0 |*} $text]
+} -result {1 1 0 0 1 1}
+
+test compare-7.12 {a two-output cell's text says the other output is unloaded, a three-output cell's the others} -body {
+    set rows [effect_rows {1 1e-12 2 1e-12 3 1e-12 4 1e-12}]
+    set triple [dict replace $pair outputs {Z ZN Y}]
+    list [string match "*The arc's output carries the load of the row, and the other output is unloaded.*" \
+            [compare::effect_text $run $pair {B} $rows [list $typical]]] \
+        [string match "*the other outputs are unloaded.*" [compare::effect_text $run $triple {B} $rows [list $typical]]]
+} -result {1 1}
+
+test compare-7.13 {passed pins without rows, or rows without passed pins, fail} -body {
+    set rows [effect_rows {1 1e-12 2 1e-12 3 1e-12 4 1e-12}]
+    list [catch {compare::effect_text $run $pair {B} {} [list $typical]} first] $first \
+        [catch {compare::effect_text $run $pair {} $rows [list $typical]} second] $second
+} -result {1 {compare: no driver-effect rows for hb_pair, whose B feeds pass-device diffusion} 1 {compare: driver-effect rows for hb_pair, which has no passed input}}
+
+test compare-7.14 {names are joined with commas and a last "and"} -body {
+    list [compare::names_text {}] [compare::names_text {A}] [compare::names_text {A B}] [compare::names_text {X XL NEG}]
+} -result {{} A {A and B} {X, XL and NEG}}
 
 # SIMULATION
 # These run ngspice on the netlists that signoff extract writes, so make
@@ -532,14 +735,14 @@ test compare-6.4 {the energy of a static passed input's source against a hand ca
     dict set ideal points $points
     compare::run [list $ideal] {} 3 [file join [temporaryDirectory] source]
     set hand [expr {20e-15 * 1.2 * 1.2}]
-    set verdicts [list [dict get $ideal variant]]
+    set verdicts [list [dict get $ideal role] [dict get $ideal copies]]
     foreach point [dict get $ideal points] {
         set energy [dict get [result $ideal [dict get $point index]] flows B]
         set expected [expr {[dict get $point side B] ? ([dict get $point edge] eq "rise" ? $hand : -$hand) : 0.0}]
         lappend verdicts [list [dict get $point side] [dict get $point edge] [expr {abs($energy - $expected) <= 0.1 * $hand}]]
     }
     set verdicts
-} -result {{ideal 1} {{B 0} rise 1} {{B 0} fall 1} {{B 1} rise 1} {{B 1} fall 1}}
+} -result {ideal 1 {{B 0} rise 1} {{B 0} fall 1} {{B 1} rise 1} {{B 1} fall 1}}
 
 # A deck written by hand at a 1 ps step, apart from the bench: the delay
 # from the buffer's input and the energy of both supplies.
@@ -564,14 +767,84 @@ test compare-6.5 {the buffered delay and energy against a second simulation} -bo
         [expr {abs([lindex [dict get $figures energies] 0] - $drawn) <= 0.02 * $drawn}]
 } -result {1 1}
 
-foreach folder {liberty energy flow source buffered hand} {
+# A deck written by hand at a 1 ps step: the delay and slew at the pin with
+# hb_inv_1 driving it, and the delay from an ideal ramp whose slew is the
+# one the deck measured, in a second run. Timed from the inverter's input
+# instead, or with the pin's edge swapped, the script's delay misses by far
+# more than 1%.
+proc switching_hand {reference_end} {
+    global env root pass_netlist
+    set deck [string map [list MODELS [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        INVERTER [extracted hb_inv_1] PASS $pass_netlist REFERENCE_END $reference_end] \
+        [read_bytes [file join $root tests cases switching_pin.sp]]]
+    set folder [file join [temporaryDirectory] switching_hand]
+    file mkdir $folder
+    char::write_file [file join $folder .spiceinit] [char::spiceinit]
+    char::write_file [file join $folder hand.sp] $deck
+    set output [exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b hand.sp 2>&1} sh $folder]
+    if {![regexp -line {^POINT (\S+) (\S+) (\S+)$} $output -> delay slew reference]} {
+        error "no POINT line in the hand deck's output:\n$output"
+    }
+    list $delay $slew $reference
+}
+
+test compare-6.6 {the switching pin's delay, slew and reference against a second simulation} -body {
+    set benches [pass_benches]
+    set switching [role_bench $benches switching 1]
+    set points {}
+    foreach point [dict get $switching points] {
+        if {[dict get $point slew] == 0.0966 && [dict get $point load] == 0.0234 && [dict get $point edge] eq "rise"} {
+            lappend points $point
+        }
+    }
+    dict set switching points $points
+    compare::run [list $switching] {} 3 [file join [temporaryDirectory] switching]
+    set references [compare::run_references [list $switching] 3 [file join [temporaryDirectory] switching references]]
+    set index [dict get [lindex $points 0] index]
+    set ours [result $switching $index]
+    set reference [result [lindex $references 0] $index]
+
+    lassign [switching_hand 171p] delay slew
+    set reference_end [format %.4fp [expr {10 + $slew / ($char::slew_high - $char::slew_low) * 1e12}]]
+    set reference_delay [lindex [switching_hand $reference_end] 2]
+    list [char::agrees $delay [dict get $ours delays c1_1_y]] [char::agrees $slew [dict get $ours pin_slew]] \
+        [char::agrees $reference_delay [dict get $reference delays c1_1_y]]
+} -result {1 1 1}
+
+# 100 fF more on the pass node: from an ideal ramp at A the source delivers
+# half of C * VDD^2 and the loss in the gate as A rises, and takes back half
+# less the loss as A falls, so rise less fall grows by C * VDD^2, 144 fJ.
+test compare-6.7 {the switching pin's source energy against a hand calculation} -body {
+    set ideals {}
+    foreach name {hb_pass hb_pass_heavy} {
+        set ideal [role_bench [pass_benches $name] ideal 1]
+        dict set ideal points [lmap point [dict get $ideal points] {
+            if {[dict get $point slew] != 0.3294} continue
+            set point
+        }]
+        lappend ideals $ideal
+    }
+    compare::run $ideals {} 3 [file join [temporaryDirectory] switching_energy]
+    set spans {}
+    foreach ideal $ideals {
+        set energies [dict create]
+        foreach point [dict get $ideal points] {
+            dict set energies [dict get $point edge] [dict get [result $ideal [dict get $point index]] flows A]
+        }
+        lappend spans [expr {[dict get $energies rise] - [dict get $energies fall]}]
+    }
+    set hand [expr {100e-15 * 1.2 * 1.2}]
+    expr {abs([lindex $spans 1] - [lindex $spans 0] - $hand) <= 0.05 * $hand}
+} -result 1
+
+foreach folder {liberty energy flow source buffered hand switching switching_hand switching_energy} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 
 # CELLS WITHOUT A PASSED INPUT
 test compare-8.1 {a cell whose pins reach only gates gets a plain statement in place of the driver effect} -body {
-    set text [compare::effect_text [dict create command "make comparison" commit abc1234] {} {}]
-    list [string match "*commit `abc1234`*" $text] [string match "*No input of `hb_xor_xnor2_1` feeds pass-device diffusion*" $text] \
+    set text [compare::effect_text [dict create command "make comparison" commit abc1234] $pair {} {} {}]
+    list [string match "*commit `abc1234`*" $text] [string match "*No input of `hb_pair` feeds pass-device diffusion in its extracted netlist:*" $text] \
         [string match "*|*" $text]
 } -result {1 1 0}
 
@@ -585,5 +858,40 @@ test compare-8.3 {the pin and Liberty sentences name the passed pins, or say the
         [string match "*through a passed input*" [compare::liberty_text {B}]] \
         [string match "*gate charge only*" [compare::liberty_text {}]]
 } -result {1 1 1 1}
+
+# COMMAND
+# The encoder runs no simulation, so the whole command runs here, on its
+# schematic, into a copy of the document.
+proc effect_command {args} {
+    set folder [file join [temporaryDirectory] command]
+    file delete -force $folder
+    file mkdir $folder
+    set document [file join $folder cells.md]
+    char::write_file $document "# Cells\n\n[join [compare::markers hb_booth_enc_1] \nold\n]\n\nHand text.\n"
+    set status [catch {exec sh -c {cd "$1" && shift && exec tclsh scripts/compare.tcl "$@" 2>&1} sh $::root {*}[string map [list DOCUMENT $document FOLDER $folder] $args]} output]
+    list $status $output [read_bytes $document]
+}
+
+test compare-9.1 {the effect command writes the encoder's plain statement between its markers} -body {
+    lassign [effect_command -effect hb_booth_enc_1 -jobs 1 -netlist hb_booth_enc_1=cells/hb_booth_enc_1/hb_booth_enc_1.cdl \
+        signoff/huddle_booth.limits.toml FOLDER DOCUMENT] status output text
+    list $status [string match "*No input of `hb_booth_enc_1` feeds pass-device diffusion in the netlist that the command names for it:*" $text] \
+        [string match "*-effect hb_booth_enc_1 -jobs 1*" $text] [string match "*\nHand text.\n" $text] [string match "*old*" $text]
+} -result {0 1 1 1 0}
+
+test compare-9.2 {a cell without a description, or a document without its markers, fails} -body {
+    set first [lindex [effect_command -effect hb_none signoff/huddle_booth.limits.toml FOLDER DOCUMENT] 0]
+    lassign [effect_command -effect hb_booth_sel_1 -netlist hb_booth_sel_1=cells/hb_booth_sel_1/hb_booth_sel_1.cdl \
+        signoff/huddle_booth.limits.toml FOLDER DOCUMENT] second output
+    list $first $second $output
+} -result {1 1 {compare: the driver-effect markers of hb_booth_sel_1 are missing
+child process exited abnormally}}
+
+test compare-9.3 {the effect command with a missing argument or a garbled cell name prints its usage} -body {
+    list [lindex [effect_command -effect hb_booth_enc_1 signoff/huddle_booth.limits.toml DOCUMENT] 0] \
+        [lindex [effect_command -effect {hb booth} signoff/huddle_booth.limits.toml FOLDER DOCUMENT] 0] \
+        [string match "*usage:*-effect CELL*" [lindex [effect_command -effect] 1]]
+} -result {1 1 1}
+file delete -force [file join [temporaryDirectory] command]
 
 cleanupTests
