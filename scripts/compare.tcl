@@ -1551,8 +1551,8 @@ proc compare::effect_command {command cell overrides limits_file work cells_path
         dict set netlists $name [file normalize [file join build extracted $name.spice]]
     }
     set netlists [dict merge $netlists $overrides]
-    set cells_text [tcl_file::text $cells_path compare]
-    replace_section $cells_text $cell ""
+    replace_section [tcl_file::text $cells_path compare] $cell ""
+    set commit [revision [list $cells_path]]
     set passed [passed_pins [dict get $netlists $cell] $cell [dict get $description inputs]]
 
     set benches {}
@@ -1568,7 +1568,10 @@ proc compare::effect_command {command cell overrides limits_file work cells_path
         set rows [effect_rows [concat $benches $references]]
     }
 
-    set run [dict create command $command commit [revision [list $cells_path]] netlist [netlist_text $cell $overrides]]
+    # Read the document again, because another cell's run may have written
+    # its own section meanwhile.
+    set run [dict create command $command commit $commit netlist [netlist_text $cell $overrides]]
+    set cells_text [tcl_file::text $cells_path compare]
     char::write_file $cells_path [replace_section $cells_text $cell [effect_text $run $description $passed $rows $corners]]
     puts "compare: wrote the driver-effect section of $cell in $cells_path"
 }
@@ -1630,8 +1633,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set netlists $name [file normalize [file join build extracted $name.spice]]
         }
         set netlists [dict merge $netlists $overrides]
-        set cells_text [tcl_file::text $cells_path compare]
-        compare::replace_section $cells_text $cell ""
+        compare::replace_section [tcl_file::text $cells_path compare] $cell ""
+        set commit [compare::revision [list $comparison_path $cells_path]]
 
         # VIEWS
         set figures [dict create corners $corners]
@@ -1711,7 +1714,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set rows [compare::effect_rows [concat $effect $references]]
 
         # DOCUMENTS
-        set run [dict create command $command commit [compare::revision [list $comparison_path $cells_path]] \
+        set cells_text [tcl_file::text $cells_path compare]
+        set run [dict create command $command commit $commit \
             netlist [compare::netlist_text $cell $overrides]]
         char::write_file $comparison_path [compare::comparison_text $run $figures $rows]
         char::write_file $cells_path [compare::replace_section $cells_text $cell \

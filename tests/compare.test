@@ -447,6 +447,7 @@ test compare-5.17 {a cell whose name begins another's has markers of its own} -b
 set selector [cell::read [file join $root cells hb_booth_sel_1 hb_booth_sel_1.tcl]]
 set encoder [cell::read [file join $root cells hb_booth_enc_1 hb_booth_enc_1.tcl]]
 set pass_netlist [file join $root tests cases hb_pass.spice]
+
 proc pass_cell {{name hb_pass}} {
     dict create name $name role logic inputs A outputs Y probes {} precharge {} \
         pins {A {direction input function {}} Y {direction output function !A}}
@@ -813,7 +814,8 @@ test compare-6.6 {the switching pin's delay, slew and reference against a second
 
 # 100 fF more on the pass node: from an ideal ramp at A the source delivers
 # half of C * VDD^2 and the loss in the gate as A rises, and takes back half
-# less the loss as A falls, so rise less fall grows by C * VDD^2, 144 fJ.
+# less the loss as A falls. The losses are alike on both edges, so rise less
+# fall grows by C * VDD^2, 144 fJ.
 test compare-6.7 {the switching pin's source energy against a hand calculation} -body {
     set ideals {}
     foreach name {hb_pass hb_pass_heavy} {
