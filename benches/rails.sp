@@ -51,7 +51,7 @@ xload_zero zero_enc zero_enc_load vdd 0 hb_inv_1
 * HB_BOOTH_SEL_1
 * Every vector (ZERO SHIFT NEG X XL) in a binary count, each held twice:
 * first with X and XL inverted, then as it is, for the same reason as the
-* encoder's. M and SEL_N then cross to the other rail in every vector.
+* encoder's. M_N and SEL_N then cross to the other rail in every vector.
 .csparam sel_holds = 64
 vxl_sel xl_sel 0 pulse({vdd} 0 {hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
 vx_sel x_sel 0 pwl(0 {vdd} {hold} {vdd} {hold+ramp} 0 {2*hold} 0 {2*hold+ramp} {vdd}
@@ -123,7 +123,8 @@ let hb_booth_enc_1_pct = 100 * worst / supply
 echo "hb_booth_enc_1_pct = $&hb_booth_enc_1_pct"
 
 * HB_BOOTH_SEL_1
-* M is SHIFT ? XL : X and SEL_N is the XNOR of M and NEG.
+* M_N is the complement of SHIFT ? XL : X, and SEL_N is the XNOR of that
+* selected bit and NEG.
 let worst = 0
 let k = 1
 while k le sel_holds
@@ -133,13 +134,13 @@ while k le sel_holds
   meas tran sel_neg find v(neg_sel) at=$&at
   meas tran sel_shift find v(shift_sel) at=$&at
   meas tran sel_zero find v(zero_sel) at=$&at
-  meas tran sel_m find v(xbooth_sel.m) at=$&at
+  meas tran sel_m_n find v(xbooth_sel.m_n) at=$&at
   meas tran sel_sel_n find v(xbooth_sel.sel_n) at=$&at
   let selected = sel_x gt supply / 2
   if sel_shift gt supply / 2
     let selected = sel_xl gt supply / 2
   end
-  let distance = abs(sel_m - selected * supply)
+  let distance = abs(sel_m_n - (1 - selected) * supply)
   if distance > worst
     let worst = distance
   end

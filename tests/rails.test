@@ -26,7 +26,7 @@ proc xor_netlist {} {
 set broken_devices {
     hb_xor_xnor2_1 {nmos XNOR XOR}
     hb_booth_enc_1 {pmos B0_N SHIFT_N}
-    hb_booth_sel_1 {pmos SHIFT {M X}}
+    hb_booth_sel_1 {pmos SHIFT {M_N X_N}}
 }
 
 proc broken_netlist {netlist {cell hb_xor_xnor2_1}} {
@@ -106,14 +106,14 @@ proc encoder_cell {name shift_n_low u_n_high} {
         ZERO "@VDD * (1 - abs(@B2 - @B1)) * (1 - abs(@B1 - @B0))"]
 }
 
-# A selector of ideal sources: M is lowered by m_high volts in vector
-# (ZERO SHIFT NEG X XL) = 01001, where M = XL = 1, and SEL_N is raised by
-# sel_n_low volts in vector 10101, where M = X = 0 and NEG = 1.
-proc selector_cell {name m_high sel_n_low} {
+# A selector of ideal sources: M_N is raised by m_n_low volts in vector
+# (ZERO SHIFT NEG X XL) = 01001, where XL = 1 and M_N = 0, and SEL_N is
+# raised by sel_n_low volts in vector 10101, where X = 0 and NEG = 1.
+proc selector_cell {name m_n_low sel_n_low} {
     set selected "(@SHIFT * @XL + (1 - @SHIFT) * @X)"
     deck::model [file join $::rails_scratch $name.spice] hb_booth_sel_1 \
         [dict get $::rails_cells hb_booth_sel_1] {X XL NEG SHIFT ZERO} [list \
-        M "@VDD * $selected - $m_high * (1 - @ZERO) * @SHIFT * (1 - @NEG) * (1 - @X) * @XL" \
+        M_N "@VDD * (1 - $selected) + $m_n_low * (1 - @ZERO) * @SHIFT * (1 - @NEG) * (1 - @X) * @XL" \
         SEL_N "@VDD * (1 - abs($selected - @NEG)) + $sel_n_low * @ZERO * (1 - @SHIFT) * @NEG * (1 - @X) * @XL" \
         PP "@VDD * (1 - @ZERO) * abs($selected - @NEG)"]
 }
@@ -179,7 +179,8 @@ sel_x               =  1.200000e+00
 sel_xl              =  1.200000e+00
 sel_neg             =  1.200000e+00
 sel_shift           =  1.200000e+00
-sel_m               =  1.199999e+00
+sel_zero            =  1.200000e+00
+sel_m_n             =  1.200000e-06
 sel_sel_n           =  1.199999e+00
 hb_booth_sel_1_pct = 0.00472972
 Note: Simulation executed from .control section
@@ -437,8 +438,8 @@ test rails-6.5 {a selector not yet extracted fails} -setup {
     set deck::extracted $kept
 } -returnCodes error -match glob -result {rails: no */hb_booth_sel_1.spice: run make first}
 
-test rails-6.6 {M 0.1 V below VDD in one vector gives 8.333} -body {
-    percent [rails_figure [run_rails m_high $corners(tt) hb_booth_sel_1 [selector_cell m_high 0.1 0]] hb_booth_sel_1]
+test rails-6.6 {M_N 0.1 V above VSS in one vector gives 8.333} -body {
+    percent [rails_figure [run_rails m_n_low $corners(tt) hb_booth_sel_1 [selector_cell m_n_low 0.1 0]] hb_booth_sel_1]
 } -result 8.333
 
 test rails-6.7 {SEL_N 0.1 V above VSS in one vector gives 8.333} -body {
@@ -446,16 +447,16 @@ test rails-6.7 {SEL_N 0.1 V above VSS in one vector gives 8.333} -body {
 } -result 8.333
 
 test rails-6.8 {the larger distance of the selector is taken whichever node has it} -body {
-    list [percent [rails_figure [run_rails m_larger $corners(tt) hb_booth_sel_1 [selector_cell m_larger 0.2 0.1]] hb_booth_sel_1]] \
+    list [percent [rails_figure [run_rails m_n_larger $corners(tt) hb_booth_sel_1 [selector_cell m_n_larger 0.2 0.1]] hb_booth_sel_1]] \
         [percent [rails_figure [run_rails sel_n_larger $corners(tt) hb_booth_sel_1 [selector_cell sel_n_larger 0.1 0.2]] hb_booth_sel_1]]
 } -result {16.667 16.667}
 
-test rails-6.9 {M 0.0588 V off VDD lies just inside 5 and 0.0612 V just past} -body {
-    list [percent [rails_figure [run_rails m_inside $corners(tt) hb_booth_sel_1 [selector_cell m_inside 0.0588 0]] hb_booth_sel_1]] \
-        [percent [rails_figure [run_rails m_past $corners(tt) hb_booth_sel_1 [selector_cell m_past 0.0612 0]] hb_booth_sel_1]]
+test rails-6.9 {M_N 0.0588 V off VSS lies just inside 5 and 0.0612 V just past} -body {
+    list [percent [rails_figure [run_rails m_n_inside $corners(tt) hb_booth_sel_1 [selector_cell m_n_inside 0.0588 0]] hb_booth_sel_1]] \
+        [percent [rails_figure [run_rails m_n_past $corners(tt) hb_booth_sel_1 [selector_cell m_n_past 0.0612 0]] hb_booth_sel_1]]
 } -result {4.900 5.100}
 
-# Each vector is held twice, first with X and XL inverted, so that M and
+# Each vector is held twice, first with X and XL inverted, so that M_N and
 # SEL_N must cross to the other rail in every vector.
 test rails-6.10 {every vector follows the same vector with X and XL inverted} -body {
     set vectors [sampled_levels [cell_output tt] {sel_zero sel_shift sel_neg sel_x sel_xl}]
@@ -475,11 +476,11 @@ test rails-6.10 {every vector follows the same vector with X and XL inverted} -b
 test rails-6.11 {the broken selector lacks the PMOS of X's transmission gate and nothing else} -body {
     set netlist [deck::extracted rails hb_booth_sel_1]
     lost_devices $netlist [broken_netlist $netlist hb_booth_sel_1]
-} -result {1 {{SG13_LV_PMOS SHIFT {M X}}}}
+} -result {1 {{SG13_LV_PMOS SHIFT {M_N X_N}}}}
 
 test rails-6.12 {a selector without that PMOS fails} -body {
     broken_netlist [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1] hb_booth_sel_1
-} -returnCodes error -match glob -result {rails: * has no PMOS gated by SHIFT on M and X}
+} -returnCodes error -match glob -result {rails: * has no PMOS gated by SHIFT on M_N and X_N}
 
 test rails-6.13 {the selector keeps its nodes within 5% of their rails at every corner} -body {
     lmap name {tt ss ss_cold} {
@@ -487,15 +488,15 @@ test rails-6.13 {the selector keeps its nodes within 5% of their rails at every 
     }
 } -result {1 1 1}
 
-# Without the PMOS gated by SHIFT, M takes X through the NMOS alone while
-# SHIFT is low. Each vector with SHIFT low and X high is entered from the
-# same vector with X low, so in its second hold M stops a threshold below
-# VDD.
+# Without the PMOS gated by SHIFT, M_N takes X_N through the NMOS alone
+# while SHIFT is low. Each vector with SHIFT and X low, where X_N is high,
+# is entered from the same vector with X high, so in its second hold M_N
+# stops a threshold below VDD.
 test rails-6.14 {the selector without the PMOS of X's transmission gate lies far past 5} -body {
     set output [run_rails selector_broken $corners(tt) hb_booth_sel_1 [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1]]
     set short {}
-    foreach {- levels} [sampled_levels $output {sel_shift sel_x}] {- node} [deck::samples $output sel_m] {
-        if {$levels eq "01"} {
+    foreach {- levels} [sampled_levels $output {sel_shift sel_x}] {- node} [deck::samples $output sel_m_n] {
+        if {$levels eq "00"} {
             lappend short [expr {$node > 0.4 && $node < 1.0}]
         }
     }

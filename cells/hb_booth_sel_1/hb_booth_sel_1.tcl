@@ -4,4 +4,4 @@ pin NEG input
 pin SHIFT input
 pin ZERO input
 pin PP output -function "!ZERO&(((SHIFT&XL)|(!SHIFT&X))^NEG)"
-probe M SEL_N
+probe M_N SEL_N
