@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797728442
+timestamp 1797728572
 << error_p >>
 rect -26 252 0 512
 << nwell >>
@@ -284,14 +284,14 @@ rect 972 70 998 106
 rect 1080 70 1106 106
 rect 1403 70 1429 106
 rect 1814 138 1840 222
-rect 1916 282 1942 314
-rect 2018 282 2044 314
-rect 1916 268 2044 282
-rect 1916 236 1964 268
-rect 1996 236 2044 268
-rect 1916 222 2044 236
-rect 1916 138 1942 222
-rect 2018 190 2044 222
+rect 1916 300 1942 314
+rect 2018 300 2044 314
+rect 1916 286 2044 300
+rect 1916 254 1964 286
+rect 1996 254 2044 286
+rect 1916 240 2044 254
+rect 1916 138 1942 240
+rect 2018 190 2044 240
 rect 104 18 130 54
 rect 643 18 669 54
 rect 803 18 829 54
@@ -308,7 +308,7 @@ rect 1301 218 1333 250
 rect 1400 236 1432 268
 rect 1554 254 1586 286
 rect 1794 236 1826 268
-rect 1964 236 1996 268
+rect 1964 254 1996 286
 << metal1 >>
 rect 0 560 2208 616
 rect 50 436 82 560
@@ -420,8 +420,8 @@ rect 1692 236 1794 268
 rect 1692 96 1724 236
 rect 1794 226 1826 236
 rect 1862 189 1894 315
-rect 1964 268 1996 406
-rect 1964 226 1996 236
+rect 1964 286 1996 406
+rect 1964 244 1996 254
 rect 2035 360 2108 441
 rect 2035 328 2066 360
 rect 2098 328 2108 360
