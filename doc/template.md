@@ -50,10 +50,18 @@ Each signal pin covers a crossing of a vertical track with a pin track where a V
 | `hb_booth_sel_1` | SHIFT | (0.24, 0.84), (0.24, 1.26), (0.24, 1.68) |
 | `hb_booth_sel_1` | ZERO | (6.48, 0.84) |
 | `hb_booth_sel_1` | PP | (7.44, 1.68), (7.44, 2.10) |
+| `hb_booth_enc_1` | B2 | (7.44, 1.26) |
+| `hb_booth_enc_1` | B1 | (4.08, 1.26) |
+| `hb_booth_enc_1` | B0 | (0.24, 0.84), (0.24, 1.26), (0.24, 1.68) |
+| `hb_booth_enc_1` | NEG | (8.40, 1.68) |
+| `hb_booth_enc_1` | SHIFT | (10.32, 0.84), (10.32, 1.26), (10.32, 1.68), (10.32, 2.10) |
+| `hb_booth_enc_1` | ZERO | (8.88, 1.68), (9.36, 0.84) |
 
 Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap. The output straps of `hb_xor_xnor2_1` lie between vertical tracks, so each carries a short Metal1 tab on track 4 out to the nearest track at the cell edge, and each input's gate contact carries a short bar on track 3 out to the nearest track beside it.
 
 In `hb_booth_sel_1` the PMOS half of the multiplexer sits one column west of its NMOS half, so the straps of X and XL step sideways between the bands. X lands on its Metal1 run along track 2 from the NMOS contact, and XL on its run along track 4 into the PMOS contact. SHIFT is contacted on the west side of the select inverter and carries a bar over tracks 2 to 4 at the cell edge. NEG lands on the bar that joins the source of MNI to the gate contact of the NEG inverter, ZERO on the gate contact of the NOR input, and PP on the output strap at the east edge.
+
+In `hb_booth_enc_1` the B0 inverter sits at the west edge, and B0 is contacted on its west side with a bar over tracks 2 to 4, as SHIFT is in the selector. B1 and B2 land on short bars on track 3 beside the gate contacts of their inverters. NEG lands on a tab on track 4 from the drain of the NEG inverter, and ZERO on the output of the NOR, on track 2 at its NMOS drain and on track 4 where the strap turns west to the PMOS drain. SHIFT lands on a bar over tracks 2 to 5 at the east edge.
 
 ## Cell areas
 
@@ -72,8 +80,9 @@ awk '/^(MACRO|SITE)/ {m = $2} /^ *SIZE/ {printf "%-14s %5.2f x %4.2f um %7.4f um
 | `hb_tap` | 0.96 x 2.94 | 2.8224 | none (the kit ties the wells in every cell) | | | |
 | `hb_xor_xnor2_1` | 6.24 x 2.94 | 18.3456 | sg13g2_xor2_1 + sg13g2_xnor2_1 | 2 x 3.84 x 3.78 | 29.0304 | 0.63 |
 | `hb_booth_sel_1` | 7.68 x 2.94 | 22.5792 | none (the kit has no Booth selector) | | | |
+| `hb_booth_enc_1` | 11.04 x 2.94 | 32.4576 | none (the kit has no Booth encoder) | | | |
 
-signoff's lvs check reports the same areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures. The selector takes sixteen sites (7.68 um, 22.5792 um2). Its row was measured at commit 0e4d737, where `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs,pex,lef,original` reports `hb_booth_sel_1.area_um2` = 22.5792.
+signoff's lvs check reports the same areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures. The selector takes sixteen sites (7.68 um, 22.5792 um2). Its row was measured at commit 0e4d737, where `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs,pex,lef,original` reports `hb_booth_sel_1.area_um2` = 22.5792. The encoder takes 23 sites (11.04 um, 32.4576 um2), and the same command reports `hb_booth_enc_1.area_um2` = 32.458 at commit 54e42ba.
 
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
