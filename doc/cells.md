@@ -130,21 +130,28 @@ No input of `hb_booth_enc_1` feeds pass-device diffusion in the netlist that the
 
 ## hb_booth_sel_1
 
-The selector gives one bit of a partial product, PP = !ZERO & ((SHIFT ? XL : X) ^ NEG), where X is x(n) and XL is x(n-1). It is the selector of the thesis's MUX-AND design (Section 4.5): a transmission-gate multiplexer, an XOR with NEG, and a NOR output stage, which is static here.
+The selector gives one bit of a partial product, PP = !ZERO & ((SHIFT ? XL : X) ^ NEG), where X is x(n) and XL is x(n-1). It is the selector of the thesis's MUX-AND design (Section 4.5): a transmission-gate multiplexer, an XOR with NEG, and a NOR output stage, which is static here. Its data inputs are buffered inside the cell, for the reason given below.
 
 | device | type | gate | between | W (um) |
 | --- | --- | --- | --- | --- |
+| MNA, MPA | inverter to X_N | X | | 0.68, 1.10 |
+| MNB, MPB | inverter to XL_N | XL | | 0.68, 1.10 |
 | MNS, MPS | inverter to SHIFT_N | SHIFT | | 0.42, 0.68 |
 | MNG, MPG | inverter to NEG_N | NEG | | 0.42, 0.68 |
-| MNX, MPX | transmission gate, on for SHIFT = 0 | SHIFT_N, SHIFT | M and X | 0.42, 0.68 |
-| MNL, MPL | transmission gate, on for SHIFT = 1 | SHIFT, SHIFT_N | M and XL | 0.42, 0.68 |
-| MNP, MPP | transmission gate, on for NEG = 1 | NEG, NEG_N | SEL_N and M | 0.42, 0.68 |
-| MNI, MPI | inverter powered from NEG and NEG_N | M | SEL_N and NEG, SEL_N and NEG_N | 0.42, 0.68 |
+| MNT, MPT | inverter to NEG_T | NEG_N | | 0.42, 0.68 |
+| MNX, MPX | transmission gate, on for SHIFT = 0 | SHIFT_N, SHIFT | M_N and X_N | 0.42, 0.68 |
+| MNL, MPL | transmission gate, on for SHIFT = 1 | SHIFT, SHIFT_N | M_N and XL_N | 0.42, 0.68 |
+| MNP, MPP | transmission gate, on for NEG = 0 | NEG_N, NEG_T | SEL_N and M_N | 0.42, 0.68 |
+| MNI, MPI | inverter powered from NEG_N and NEG_T | M_N | SEL_N and NEG_N, SEL_N and NEG_T | 0.42, 0.68 |
 | MNZ, MNO, MPZ, MPO | NOR2 to PP | ZERO, SEL_N | | 0.42, 1.10 in series |
 
-M is the multiplexer's output. SEL_N is the XNOR of M and NEG: for NEG = 1 the transmission gate passes M, and for NEG = 0 the pair MNI and MPI, whose sources sit on NEG (0) and NEG_N (1), inverts M. With NEG = 1 the pair's sources are reversed and it drives SEL_N weakly toward the same level that the open gate passes, so the two never fight. PP is the NOR of ZERO and SEL_N. Every pass node is driven to a full rail through an open transmission gate or a complementary pair in every input state. X and XL feed the multiplexer's diffusion, and NEG feeds the pair's, so these three are passed inputs, and their driver effect is given below. The port order is X, XL, NEG, SHIFT, ZERO, PP, VDD, VSS, and the description names M and SEL_N as probes.
+M_N is the multiplexer's output, the complement of the selected bit. SEL_N is the XOR of M_N and NEG: for NEG = 0 the transmission gate passes M_N, and for NEG = 1 the pair MNI and MPI, whose sources then sit on NEG_N (0) and NEG_T (1), inverts M_N. With NEG = 0 the pair's sources are reversed and it drives SEL_N weakly toward the level that the open gate passes, so the two never fight. PP is the NOR of ZERO and SEL_N. Every pass node is driven to a full rail through an open transmission gate or a complementary pair in every input state, and every pin drives gates only. The port order is X, XL, NEG, SHIFT, ZERO, PP, VDD, VSS, and the description names M_N and SEL_N as probes.
 
-The thesis counts 13 transistors for its selector, with a transmission-gate NOR and without the select inverters. Ours has 16: the inverters for SHIFT_N and NEG_N, which the selector needs because the encoder gives one rail of each, and the four devices of the static NOR, which restores PP.
+The thesis counts 13 transistors for its selector, with a transmission-gate NOR and without the select inverters. Ours has 22: the inverters for SHIFT_N and NEG_N, which the multiplexer and the XOR need because the encoder gives one rail of each, the four devices of the static NOR, which restores PP, and six for the input buffers of X, XL and NEG.
+
+### Why the inputs are buffered
+
+The first layout (commit 0e4d737, 16 devices and 16 sites) passed X and XL to the multiplexer's diffusion and NEG to the sources of the XOR's pair. `tclsh scripts/compare.tcl -effect hb_booth_sel_1` at commit 55c3100 drove those pins from an extracted `hb_inv_1` in place of an ideal source (`doc/cells.md` at commit b701889 holds every row). With one cell on the inverter the worst arc was 60.9 ps slower (+35.6%, SHIFT to PP rising at ss and -40 C, 0.0186 ns and 1 fF), and with four cells 235.0 ps (+137.5%). The switching pin itself, driven through the inverter, added up to 52.3 ps (+29.9%, X to PP falling at ss and -40 C) with one cell. No output failed with up to four cells on one inverter, since the multiplexer has no feedback device that fights the driver, but every arc through X, XL or NEG was past what the block can absorb at every corner (5% of the delay or 2 ps). In the block each x bit feeds X of one selector and XL of the next in each of four rows, and NEG feeds a whole row, so the Liberty would have understated those arcs by far more. Each of the three pins now has its own inverter inside the cell, and the multiplexer passes X_N and XL_N. NEG keeps NEG_N for the transmission gate and gets NEG_T, a restored copy of itself, for the pair's sources.
 
 ### Driver effect
 
@@ -995,4 +1002,4 @@ At ss_cold, 1.08 V, -40 C:
 These rules bind the cells when they are drawn. The cases behind them are in the project's design review.
 
 - Domino cells (`hb_domino_and2_1`, `hb_domino_sel_1`). Every data pin has a setup constraint to CLK rising for its falling edge. A hold constraint to CLK falling is given only if it has a physical basis in the footed gate. The Verilog model holds an output of 1 until CLK falls, as the footed gate does. The block documentation states when X and Y may change relative to CLK. The domino hold, keeper and evaluate figures are also judged at the fs_hot, sf_cold and ff_hot corners in the configuration `signoff/huddle_booth_domino.toml`.
-- Cells with an input on transmission-gate diffusion (`hb_mux2_1`, `hb_booth_sel_1`). They are characterised from ideal sources like every other cell, and their internal power is their own supply energy. For each arc that charges an output through a passed input, this note gives the delay with that input driven by an extracted `hb_inv_1` against the ideal source, and the energy that the passed input's source delivers. An input whose driver effect the block cannot absorb is buffered inside the cell, as `hb_xor_xnor2_1` buffers both of its inputs.
+- Cells with an input on transmission-gate diffusion (`hb_mux2_1`). They are characterised from ideal sources like every other cell, and their internal power is their own supply energy. For each arc that charges an output through a passed input, this note gives the delay with that input driven by an extracted `hb_inv_1` against the ideal source, and the energy that the passed input's source delivers. An input whose driver effect the block cannot absorb is buffered inside the cell, as `hb_xor_xnor2_1` and `hb_booth_sel_1` buffer theirs.
