@@ -80,9 +80,11 @@ awk '/^(MACRO|SITE)/ {m = $2} /^ *SIZE/ {printf "%-14s %5.2f x %4.2f um %7.4f um
 | `hb_tap` | 0.96 x 2.94 | 2.8224 | none (the kit ties the wells in every cell) | | | |
 | `hb_xor_xnor2_1` | 6.24 x 2.94 | 18.3456 | sg13g2_xor2_1 + sg13g2_xnor2_1 | 2 x 3.84 x 3.78 | 29.0304 | 0.63 |
 | `hb_booth_sel_1` | 7.68 x 2.94 | 22.5792 | none (the kit has no Booth selector) | | | |
-| `hb_booth_enc_1` | 11.04 x 2.94 | 32.4576 | none (the kit has no Booth encoder) | | | |
+| `hb_booth_enc_1` | 11.04 x 2.94 | 32.4576 | sg13g2_xnor2_1 + sg13g2_nand3_1 + sg13g2_o21ai_1 + sg13g2_or2_1 | (3.84 + 3 x 2.40) x 3.78 | 41.7312 | 0.78 |
 
 signoff's lvs check reports the same areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures. The selector takes sixteen sites (7.68 um, 22.5792 um2). Its row was measured at commit 0e4d737, where `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs,pex,lef,original` reports `hb_booth_sel_1.area_um2` = 22.5792. The encoder takes 23 sites (11.04 um, 32.4576 um2), and the same command reports `hb_booth_enc_1.area_um2` = 32.458 at commit 54e42ba.
+
+The kit has no Booth cells, so the Booth rows compare with the kit cells that Yosys and ABC map the same function onto (`make kit-mapping`, which maps `scripts/kit_mapping.v` onto the kit's typical Liberty with Yosys 0.69). NEG is a wire there, so the kit's encoder has no cell for it.
 
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
