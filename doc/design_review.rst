@@ -84,9 +84,13 @@ later step, the row says so and names its row in ``signoff/pending``.
        NEG = 1, SHIFT = 1, ZERO = 0, which is -2.
      - The patch swaps the labels only, and its build remakes the GDS and
        the extraction.
-     - Later. The two ``[[fault]]`` entries (lvs, and the recoding spec) on
-       ``hb_booth_enc_1``, which is not drawn yet. Pending row
-       ``review1:finding5``.
+     - Now. The ``[[fault]]`` entries ``encoder_swap_lvs`` and
+       ``encoder_swap_recoding`` plant ``tests/faults/encoder_swap.patch``,
+       which exchanges the two labels of ``hb_booth_enc_1.mag`` with their
+       port numbers and nothing else, and remake the GDS. signoff catches
+       the copy in lvs (nets wired differently) and in spec ``recoding``
+       (8 mismatches at every corner, as ``tests/recoding.test`` counts by
+       hand).
    * - 6
      - The first routed block has no constants
      - medium
@@ -262,8 +266,12 @@ the driver out.
    case with three or four cells on it, whose feedback devices held the
    static pin between the rails. The cell now buffers both inputs inside
    it, and the same bench finds no input on pass-device diffusion
-   (``doc/cells.md``). ``hb_mux2_1`` and ``hb_booth_sel_1`` are measured
-   when they are drawn.
+   (``doc/cells.md``). The first ``hb_booth_sel_1`` passed X, XL and NEG
+   into its multiplexer and XOR; ``tclsh scripts/compare.tcl -effect
+   hb_booth_sel_1`` at commit 55c3100 found up to 35.6% more delay with one
+   cell on the inverter and 137.5% with four, and no failed output. That is
+   more than the block can absorb, so the selector buffers all three
+   inputs too. ``hb_mux2_1`` is measured when it is drawn.
 :Pending row: ``review2:case3``
 
 Case 4. Liberty power misses energy drawn through pass inputs
@@ -334,8 +342,10 @@ block, and replaced the first rules of cases 3 and 4.
      - The characteriser drives every pin from an ideal source; signoff
        arcs passes on ``hb_inv_1`` and ``hb_xor_xnor2_1`` at every corner.
        The driver effect of the first ``hb_xor_xnor2_1`` was more than a
-       block can absorb, so the cell now buffers its inputs (case 3). The
-       transmission-gate cells not drawn yet stay under pending row
+       block can absorb, so the cell now buffers its inputs (case 3), and
+       so does ``hb_booth_sel_1`` after the same measurement of its first
+       layout. Signoff arcs passes on both Booth cells at every corner.
+       ``hb_mux2_1``, not drawn yet, stays under pending row
        ``review2:case3``.
    * - 19
      - Passed-input energy in internal power would break signoff's energy
