@@ -13,7 +13,7 @@ make          # builds GDS, LEF, extracted netlists, Liberty and Verilog into bu
 make test     # runs the project's own tests, then both signoff configurations
 ```
 
-`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`. `make comparison` extracts the kit cells it needs and simulates `hb_xor_xnor2_1` against them, which writes `doc/comparison.md` and the driver-effect section of `doc/cells.md`; it runs outside CI, and the files name the run that made them. CI runs `.ci/run`, which installs the Debian packages it needs, checks the other tools and calls `make test`.
+`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`. `make comparison` extracts the kit cells it needs and simulates `hb_xor_xnor2_1` against them, which writes `doc/comparison.md`, and writes the driver-effect sections of `doc/cells.md` for the XOR-XNOR and the Booth cells; it runs outside CI, and the files name the run that made them. `make kit-mapping` prints the kit cells that Yosys and ABC map the Booth encoder and selector functions onto, with their areas. CI runs `.ci/run`, which installs the Debian packages it needs, checks the other tools and calls `make test`.
 
 | corner | process | VDD | temperature | Liberty |
 | --- | --- | --- | --- | --- |
@@ -44,11 +44,11 @@ Sign-off is `signoff run signoff/huddle_booth.toml` for the library and `signoff
 | --- | --- |
 | `tech/` | the row template |
 | `cells/CELL/` | layout (.mag), schematic (.cdl) and description (.tcl) of each cell |
-| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the Verilog generator, the comparison with the kit, the CI tool check |
+| `scripts/` | Magic scripts for GDS and LEF, the site LEF generator, the template reader, the Verilog generator, the comparison with the kit, the Booth functions for the kit mapping, the CI tool check |
 | `scripts/char/` | the characteriser, its step and cost studies, and the sizing study of `hb_xor_xnor2_1` |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts, Liberty files and Verilog models, equal to the rebuilt ones |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the signoff configurations, the locked specification limits and the pending list |
-| `tests/` | the project's own tcltest tests |
+| `tests/` | the project's own tcltest tests, and in `tests/faults/` the deliberate test bugs that the `[[fault]]` entries plant |
 | `doc/` | the template note, the cells, the design review table, characterisation, CI times and the comparison with the kit |
 | `study/eight_tracks/` | the eight-track row study behind the row height, outside the library and its build |
