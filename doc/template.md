@@ -44,16 +44,16 @@ Each signal pin covers a crossing of a vertical track with a pin track where a V
 | `hb_xor_xnor2_1` | B | (2.64, 1.26) |
 | `hb_xor_xnor2_1` | Z | (0.24, 1.68) |
 | `hb_xor_xnor2_1` | ZN | (6.00, 1.68) |
-| `hb_booth_sel_1` | X | (1.68, 0.84) |
-| `hb_booth_sel_1` | XL | (2.64, 1.68) |
-| `hb_booth_sel_1` | NEG | (5.04, 0.84) |
+| `hb_booth_sel_1` | X | (4.56, 1.26) |
+| `hb_booth_sel_1` | XL | (3.60, 1.26) |
+| `hb_booth_sel_1` | NEG | (4.56, 1.68) |
 | `hb_booth_sel_1` | SHIFT | (0.24, 0.84), (0.24, 1.26), (0.24, 1.68) |
-| `hb_booth_sel_1` | ZERO | (6.48, 0.84) |
-| `hb_booth_sel_1` | PP | (7.44, 1.68), (7.44, 2.10) |
+| `hb_booth_sel_1` | ZERO | (8.88, 0.84) |
+| `hb_booth_sel_1` | PP | (9.84, 1.68), (9.84, 2.10) |
 
 Input A of the inverter is contacted at x = 0.24 rather than above its gate, because a landing on the gate column would lie 0.165 um from the output strap. The output straps of `hb_xor_xnor2_1` lie between vertical tracks, so each carries a short Metal1 tab on track 4 out to the nearest track at the cell edge, and each input's gate contact carries a short bar on track 3 out to the nearest track beside it.
 
-In `hb_booth_sel_1` the PMOS half of the multiplexer sits one column west of its NMOS half, so the straps of X and XL step sideways between the bands. X lands on its Metal1 run along track 2 from the NMOS contact, and XL on its run along track 4 into the PMOS contact. SHIFT is contacted on the west side of the select inverter and carries a bar over tracks 2 to 4 at the cell edge. NEG lands on the bar that joins the source of MNI to the gate contact of the NEG inverter, ZERO on the gate contact of the NOR input, and PP on the output strap at the east edge.
+In `hb_booth_sel_1` the inverters of X and XL share their source and sit east of the multiplexer, and the drain of the XL inverter is the diffusion of MNL. Their gate contacts lie between the strap of XL_N and the strap of X_N, where only the vertical track at x = 3.60 um is free. XL lands there on track 3. The gate of the X inverter is carried in GatPoly under the X_N strap to a contact beside the NEG inverter, and X lands on track 3 at x = 4.56 um. NEG lands on track 4 above it, on a bar from the gate contact of the NEG inverter. SHIFT is contacted on the west side of the select inverter and carries a bar over tracks 2 to 4 at the cell edge, ZERO lands on the gate contact of the NOR input, and PP on the output strap at the east edge.
 
 ## Cell areas
 
@@ -71,9 +71,9 @@ awk '/^(MACRO|SITE)/ {m = $2} /^ *SIZE/ {printf "%-14s %5.2f x %4.2f um %7.4f um
 | `hb_fill_1` | 0.48 x 2.94 | 1.4112 | sg13g2_fill_1 | 0.48 x 3.78 | 1.8144 | 0.78 |
 | `hb_tap` | 0.96 x 2.94 | 2.8224 | none (the kit ties the wells in every cell) | | | |
 | `hb_xor_xnor2_1` | 6.24 x 2.94 | 18.3456 | sg13g2_xor2_1 + sg13g2_xnor2_1 | 2 x 3.84 x 3.78 | 29.0304 | 0.63 |
-| `hb_booth_sel_1` | 7.68 x 2.94 | 22.5792 | none (the kit has no Booth selector) | | | |
+| `hb_booth_sel_1` | 10.08 x 2.94 | 29.6352 | none (the kit has no Booth selector) | | | |
 
-signoff's lvs check reports the same areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures. The selector takes sixteen sites (7.68 um, 22.5792 um2). Its row was measured at commit 0e4d737, where `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs,pex,lef,original` reports `hb_booth_sel_1.area_um2` = 22.5792.
+signoff's lvs check reports the same areas from the layouts (`hb_inv_1.area_um2` = 4.2336 and so on), a second measurement of the same figures. The selector with its buffered inputs takes twenty-one sites (10.08 um, 29.6352 um2). Its row was measured at commit a7f5827, where `signoff run signoff/huddle_booth.toml --only drc,abutment,lvs,pex,lef,original` reports `hb_booth_sel_1.area_um2` = 29.635.
 
 The inverter keeps the kit's width. Source contact, gate and drain contact need 0.81 um of active, and with 0.105 um to each cell side for Act.b between neighbours two sites (0.96 um) are too narrow. `hb_tie` gives both constants in the width of one kit tie cell. Its NMOS and PMOS gates each need their own contact on the gate-contact line, and the two poly pads must keep Gat.b between them and the other gate, which sets four sites.
 
