@@ -208,6 +208,17 @@ The thesis's cells pass their pins straight into pass networks and take the sele
 
 `benches/recoding.sp` drives one `hb_booth_enc_1` into one `hb_booth_sel_1`, whose PP is loaded by an `hb_inv_1`, through all 32 combinations of (B2, B1, B0, X, XL) as a binary count, 5 ns each. It reads every level 0.5 ns before the next change and counts a mismatch wherever PP is not within 10% of VDD of the value that the radix-4 recoding table gives: 0 for the digit 0, X for +1, XL for +2, and their complements for -1 and -2. The digits are those of the thesis's Table 2 (Chapter 2), for the groups 000 to 111 in that table's bit order. The correction bit NEG & !ZERO is checked once for each group against the digit's sign. signoff runs the bench at every corner on the extracted netlists, and the spec rows `recoding` and `correction` hold both counts at 0.
 
+`signoff run signoff/huddle_booth.toml` at commit ab00fd8 printed 0 and 0 at tt, ss and ss -40 C. The same run caught both swapped-encoder faults: with the labels of B2 and B0 exchanged in `hb_booth_enc_1.mag` (`tests/faults/encoder_swap.patch`), lvs finds the nets wired differently, and the bench counts 8 mismatches at every corner, the count that `tests/recoding.test` gives by hand.
+
+The rails bench (`benches/rails.sp`) holds each encoder group and each selector vector twice, 50 ns each, first with the inputs that feed its pass nodes inverted (B1 for the encoder, X and XL for the selector), so that every pass node must cross to its other rail through the devices that the vector opens. The same run printed these distances from the rail, against the limit of 5% of VDD:
+
+| cell | tt | ss, 125 C | ss, -40 C |
+| --- | --- | --- | --- |
+| `hb_booth_enc_1` (SHIFT_N, U_N) | 0.0012% | 0.0014% | 0.0010% |
+| `hb_booth_sel_1` (M_N, SEL_N) | 0.0012% | 0.0014% | 0.0020% |
+
+A copy of the encoder without the PMOS that passes B1_N to SHIFT_N, and one of the selector without the PMOS of X's transmission gate, come out over 15% at tt, because the node then stops a threshold short of VDD, and `tests/rails.test` holds them to that.
+
 ## Rules for cells not drawn yet
 
 These rules bind the cells when they are drawn. The cases behind them are in the project's design review.
