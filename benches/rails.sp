@@ -1,6 +1,12 @@
 * Distance of the pass and feedback nodes from their rails, every ordered pair of input vectors
 .param hold=50n ramp=0.1n    ; over ten times the slowest settling, at ss and -40 C
 .csparam hold = {hold}
+
+* The Booth cells have no feedback loop. Held 10 ns, their nodes come within
+* 0.05% of VDD of the rail at every corner (0.002% when held 50 ns), far
+* inside the limit, and the runs stay as short as the XOR-XNOR's.
+.param booth_hold=10n
+.csparam booth_hold = {booth_hold}
 .csparam supply = {vdd}
 
 vsupply vdd 0 {vdd}
@@ -38,11 +44,11 @@ xload_zn zn_xor zn_xor_load vdd 0 hb_inv_1
 * through the transmission gates that the group opens, and a device missing
 * from one of them leaves its node short of the rail.
 .csparam enc_holds = 16
-vb0_enc b0_enc 0 pulse(0 {vdd} {2*hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
-vb1_enc b1_enc 0 pwl(0 {vdd} {hold} {vdd} {hold+ramp} 0 {2*hold} 0 {2*hold+ramp} {vdd}
-+ {3*hold} {vdd} {3*hold+ramp} 0 {5*hold} 0 {5*hold+ramp} {vdd} {6*hold} {vdd} {6*hold+ramp} 0
-+ {7*hold} 0 {7*hold+ramp} {vdd} {8*hold} {vdd}) r=0
-vb2_enc b2_enc 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
+vb0_enc b0_enc 0 pulse(0 {vdd} {2*booth_hold} {ramp} {ramp} {2*booth_hold-ramp} {4*booth_hold})
+vb1_enc b1_enc 0 pwl(0 {vdd} {booth_hold} {vdd} {booth_hold+ramp} 0 {2*booth_hold} 0 {2*booth_hold+ramp} {vdd}
++ {3*booth_hold} {vdd} {3*booth_hold+ramp} 0 {5*booth_hold} 0 {5*booth_hold+ramp} {vdd} {6*booth_hold} {vdd} {6*booth_hold+ramp} 0
++ {7*booth_hold} 0 {7*booth_hold+ramp} {vdd} {8*booth_hold} {vdd}) r=0
+vb2_enc b2_enc 0 pulse(0 {vdd} {8*booth_hold} {ramp} {ramp} {8*booth_hold-ramp} {16*booth_hold})
 xbooth_enc b2_enc b1_enc b0_enc neg_enc shift_enc zero_enc vdd 0 hb_booth_enc_1
 xload_neg neg_enc neg_enc_load vdd 0 hb_inv_1
 xload_shift shift_enc shift_enc_load vdd 0 hb_inv_1
@@ -53,21 +59,21 @@ xload_zero zero_enc zero_enc_load vdd 0 hb_inv_1
 * first with X and XL inverted, then as it is, for the same reason as the
 * encoder's. M_N and SEL_N then cross to the other rail in every vector.
 .csparam sel_holds = 64
-vxl_sel xl_sel 0 pulse({vdd} 0 {hold} {ramp} {ramp} {2*hold-ramp} {4*hold})
-vx_sel x_sel 0 pwl(0 {vdd} {hold} {vdd} {hold+ramp} 0 {2*hold} 0 {2*hold+ramp} {vdd}
-+ {3*hold} {vdd} {3*hold+ramp} 0 {5*hold} 0 {5*hold+ramp} {vdd} {6*hold} {vdd} {6*hold+ramp} 0
-+ {7*hold} 0 {7*hold+ramp} {vdd} {8*hold} {vdd}) r=0
-vneg_sel neg_sel 0 pulse(0 {vdd} {8*hold} {ramp} {ramp} {8*hold-ramp} {16*hold})
-vshift_sel shift_sel 0 pulse(0 {vdd} {16*hold} {ramp} {ramp} {16*hold-ramp} {32*hold})
-vzero_sel zero_sel 0 pulse(0 {vdd} {32*hold} {ramp} {ramp} {32*hold-ramp} {64*hold})
+vxl_sel xl_sel 0 pulse({vdd} 0 {booth_hold} {ramp} {ramp} {2*booth_hold-ramp} {4*booth_hold})
+vx_sel x_sel 0 pwl(0 {vdd} {booth_hold} {vdd} {booth_hold+ramp} 0 {2*booth_hold} 0 {2*booth_hold+ramp} {vdd}
++ {3*booth_hold} {vdd} {3*booth_hold+ramp} 0 {5*booth_hold} 0 {5*booth_hold+ramp} {vdd} {6*booth_hold} {vdd} {6*booth_hold+ramp} 0
++ {7*booth_hold} 0 {7*booth_hold+ramp} {vdd} {8*booth_hold} {vdd}) r=0
+vneg_sel neg_sel 0 pulse(0 {vdd} {8*booth_hold} {ramp} {ramp} {8*booth_hold-ramp} {16*booth_hold})
+vshift_sel shift_sel 0 pulse(0 {vdd} {16*booth_hold} {ramp} {ramp} {16*booth_hold-ramp} {32*booth_hold})
+vzero_sel zero_sel 0 pulse(0 {vdd} {32*booth_hold} {ramp} {ramp} {32*booth_hold-ramp} {64*booth_hold})
 xbooth_sel x_sel xl_sel neg_sel shift_sel zero_sel pp_sel vdd 0 hb_booth_sel_1
 xload_pp pp_sel pp_sel_load vdd 0 hb_inv_1
 
 .control
 * The largest step is held to 0.2 ns, which keeps the integration error on a
 * held node under 0.01% of VDD (about 0.1% at 1 ns).
-compose holds values xor_holds enc_holds sel_holds
-let stop = vecmax(holds) * hold
+compose lengths values xor_holds*hold enc_holds*booth_hold sel_holds*booth_hold
+let stop = vecmax(lengths)
 tran 10p $&stop 0 200p
 
 * HB_XOR_XNOR2_1
@@ -100,7 +106,7 @@ echo "hb_xor_xnor2_1_pct = $&hb_xor_xnor2_1_pct"
 let worst = 0
 let k = 1
 while k le enc_holds
-  let at = k * hold - 1n
+  let at = k * booth_hold - 1n
   meas tran enc_b2 find v(b2_enc) at=$&at
   meas tran enc_b1 find v(b1_enc) at=$&at
   meas tran enc_b0 find v(b0_enc) at=$&at
@@ -128,7 +134,7 @@ echo "hb_booth_enc_1_pct = $&hb_booth_enc_1_pct"
 let worst = 0
 let k = 1
 while k le sel_holds
-  let at = k * hold - 1n
+  let at = k * booth_hold - 1n
   meas tran sel_x find v(x_sel) at=$&at
   meas tran sel_xl find v(xl_sel) at=$&at
   meas tran sel_neg find v(neg_sel) at=$&at
