@@ -186,6 +186,35 @@ hb_booth_sel_1_pct = 0.00472972
 Note: Simulation executed from .control section
 }
 
+# RUNS AHEAD
+# The long runs are started here, in parallel, and each test takes its own
+# output when it asks for the same run.
+proc rails_ahead {name corner args} {
+    deck::ahead rails $::rails_deck [file join $::rails_scratch run_$name] $corner $::rails_cells $args
+}
+
+if {![catch {deck::extracted rails hb_booth_sel_1}] && ![catch {deck::extracted rails hb_booth_enc_1}]
+        && ![catch {deck::extracted rails hb_xor_xnor2_1}]} {
+    foreach name {tt ss ss_cold} {
+        rails_ahead cell_$name $corners($name)
+    }
+    rails_ahead broken $corners(tt) hb_xor_xnor2_1 [broken_netlist [xor_netlist]]
+    rails_ahead encoder_broken $corners(tt) hb_booth_enc_1 [broken_netlist [deck::extracted rails hb_booth_enc_1] hb_booth_enc_1]
+    rails_ahead selector_broken $corners(tt) hb_booth_sel_1 [broken_netlist [deck::extracted rails hb_booth_sel_1] hb_booth_sel_1]
+    foreach {name low high inverted} {xor_low 0.1 0 0 xnor_high 0 0.1 0 xor_larger 0.2 0.1 0 xnor_larger 0.1 0.2 0
+            inverted 0 0 1 inside_limit 0.0588 0 0 past_limit 0.0612 0 0 order 0 0 0} {
+        rails_ahead $name $corners(tt) hb_xor_xnor2_1 [model_cell $name $low $high $inverted]
+    }
+    foreach {name low high} {shift_n_low 0.1 0 u_n_high 0 0.1 shift_n_larger 0.2 0.1 u_n_larger 0.1 0.2
+            u_n_inside 0 0.0588 u_n_past 0 0.0612} {
+        rails_ahead $name $corners(tt) hb_booth_enc_1 [encoder_cell $name $low $high]
+    }
+    foreach {name low high} {m_n_low 0.1 0 sel_n_low 0 0.1 m_n_larger 0.2 0.1 sel_n_larger 0.1 0.2
+            m_n_inside 0.0588 0 m_n_past 0.0612 0} {
+        rails_ahead $name $corners(tt) hb_booth_sel_1 [selector_cell $name $low $high]
+    }
+}
+
 test rails-1.1 {a routine output gives its figure} -body {
     rails_figure $routine_output hb_xor_xnor2_1
 } -result 9.46935E-06
