@@ -210,12 +210,12 @@ The thesis's cells pass their pins straight into pass networks and take the sele
 
 `signoff run signoff/huddle_booth.toml` at commit ab00fd8 printed 0 and 0 at tt, ss and ss -40 C. The same run caught both swapped-encoder faults: with the labels of B2 and B0 exchanged in `hb_booth_enc_1.mag` (`tests/faults/encoder_swap.patch`), lvs finds the nets wired differently, and the bench counts 8 mismatches at every corner, the count that `tests/recoding.test` gives by hand.
 
-The rails bench (`benches/rails.sp`) holds each encoder group and each selector vector twice, 50 ns each, first with the inputs that feed its pass nodes inverted (B1 for the encoder, X and XL for the selector), so that every pass node must cross to its other rail through the devices that the vector opens. The same run printed these distances from the rail, against the limit of 5% of VDD:
+The rails bench (`benches/rails.sp`) holds each encoder group and each selector vector twice, 10 ns each, first with the inputs that feed its pass nodes inverted (B1 for the encoder, X and XL for the selector), so that every pass node must cross to its other rail through the devices that the vector opens. These cells have no feedback loop, and 10 ns brings every node within 0.05% of VDD of its rail (with 50 ns holds at commit ab00fd8 the figures were 0.0010% to 0.0020%). The whole signoff run of `.ci/run` at commit bbd65ad printed these distances from the rail, against the limit of 5% of VDD:
 
 | cell | tt | ss, 125 C | ss, -40 C |
 | --- | --- | --- | --- |
-| `hb_booth_enc_1` (SHIFT_N, U_N) | 0.0012% | 0.0014% | 0.0010% |
-| `hb_booth_sel_1` (M_N, SEL_N) | 0.0012% | 0.0014% | 0.0020% |
+| `hb_booth_enc_1` (SHIFT_N, U_N) | 0.023% | 0.038% | 0.043% |
+| `hb_booth_sel_1` (M_N, SEL_N) | 0.035% | 0.020% | 0.023% |
 
 A copy of the encoder without the PMOS that passes B1_N to SHIFT_N, and one of the selector without the PMOS of X's transmission gate, come out over 15% at tt, because the node then stops a threshold short of VDD, and `tests/rails.test` holds them to that.
 
