@@ -169,7 +169,7 @@ The thesis counts 13 transistors for its selector, with a transmission-gate NOR 
 
 ### Why the inputs are buffered
 
-The first layout (commit 0e4d737, 16 devices and 16 sites) passed X and XL to the multiplexer's diffusion and NEG to the sources of the XOR's pair. `tclsh scripts/compare.tcl -effect hb_booth_sel_1` at commit 55c3100 drove those pins from an extracted `hb_inv_1` in place of an ideal source (`doc/cells.md` at commit b701889 holds every row). With one cell on the inverter the worst arc was 60.9 ps slower (+35.6%, SHIFT to PP rising at ss and -40 C, 0.0186 ns and 1 fF), and with four cells 235.0 ps (+137.5%). The switching pin itself, driven through the inverter, added up to 52.3 ps (+29.9%, X to PP falling at ss and -40 C) with one cell. No output failed with up to four cells on one inverter, since the multiplexer has no feedback device that fights the driver, but every arc through X, XL or NEG was past what the block can absorb at every corner (5% of the delay or 2 ps). In the block each x bit feeds X of one selector and XL of the next in each of four rows, and NEG feeds a whole row, so the Liberty would have understated those arcs by far more. Each of the three pins now has its own inverter inside the cell, and the multiplexer passes X_N and XL_N. NEG keeps NEG_N for the transmission gate and gets NEG_T, a restored copy of itself, for the pair's sources.
+The first layout (commit 0e4d737, 16 devices and 16 sites) passed X and XL to the multiplexer's diffusion and NEG to the sources of the XOR's pair. `tclsh scripts/compare.tcl -effect hb_booth_sel_1` at commit 55c3100 drove those pins from an extracted `hb_inv_1` in place of an ideal source (`doc/cells.md` at commit b701889 holds every row). With one cell on the inverter the worst arc was 60.9 ps slower (+35.6%, SHIFT to PP rising at ss and -40 C, 0.0186 ns and 1 fF), and with four cells 235.0 ps (+137.5%). The switching pin itself, driven through the inverter, added up to 52.3 ps (+29.9%, X to PP falling at ss and -40 C) with one cell. The ideal sources of the passed pins delivered from -2.2 to 12.5 fJ per edge at tt where they were side pins, and from -5.6 to 12.3 fJ where the pin itself switched, energy that the Liberty's internal power leaves out. No output failed with up to four cells on one inverter, since the multiplexer has no feedback device that fights the driver, but every arc through X, XL or NEG was past what the block can absorb at every corner (5% of the delay or 2 ps). In the block each x bit feeds X of one selector and XL of the next in each of four rows, and NEG feeds a whole row, so the Liberty would have understated those arcs by far more. Each of the three pins now has its own inverter inside the cell, and the multiplexer passes X_N and XL_N. NEG keeps NEG_N for the transmission gate and gets NEG_T, a restored copy of itself, for the pair's sources.
 
 ### Layout
 
