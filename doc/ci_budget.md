@@ -1,37 +1,45 @@
 # CI time
 
-Every stage of `make test` prints its elapsed time, and `.ci/run` adds its own tool check. The figures below come from two runs of `.ci/run` on fresh clones of commit 59f3c56 on 2026-12-19, with an empty HOME: one on all eight cores of the machine, and one under `taskset -c 0,1 .ci/run` on two. Both ended with exit status 0, "517 passed, 0 failed" and both signoff verdicts OPEN.
+Every stage of `make test` prints its elapsed time, and `.ci/run` adds its own tool check. The figures below come from two runs of `.ci/run` on fresh clones of commit bbd65ad on 2026-12-20, with an empty HOME: one on all eight cores of the machine, and one under `taskset -c 0,1 .ci/run` on two. Both ended with exit status 0, "588 passed, 0 failed" and both signoff verdicts OPEN.
 
 | stage | budget, 2 cores | measured, 2 cores | budget, 8 cores | measured, 8 cores |
 | --- | --- | --- | --- | --- |
 | tool check and install | 1 min | 0.0 s | 1 min | 0.0 s |
-| GDS, LEF and site LEF | 1 min | 1.2 s | 1 min | 0.6 s |
-| `signoff extract` of every cell | 1 min | 1.4 s | 1 min | 0.9 s |
-| characterisation at three corners | 40 min | 90.6 s | 10 min | 22.4 s |
-| Liberty and Verilog | 1 min | 0.0 s | 1 min | 0.0 s |
-| own tests, with `signoff extract` of the kit cells they simulate | 3 min | 25.0 s | 2 min | 18.0 s |
+| GDS, LEF and site LEF | 1 min | 2.8 s | 1 min | 0.8 s |
+| `signoff extract` of every cell | 1 min | 2.8 s | 1 min | 1.6 s |
+| characterisation at three corners | 40 min | 763.1 s | 10 min | 189.3 s |
+| Liberty and Verilog | 1 min | 0.0 s | 1 min | 0.1 s |
+| own tests, with `signoff extract` of the kit cells they simulate | 3 min | 124.8 s | 2 min | 61.6 s |
 | block: netlist, OpenROAD, GDS, Icarus | 10 min | not built yet | 5 min | not built yet |
-| `signoff run` of the library | 45 min | 26.5 s | 18 min | 9.4 s |
-| `signoff run` of the domino corners | 6 min | 0.6 s | 2 min | 0.5 s |
-| total | 108 min | 145.5 s | 41 min | 52.0 s |
+| `signoff run` of the library | 45 min | 73.6 s | 18 min | 28.8 s |
+| `signoff run` of the domino corners | 6 min | 0.6 s | 2 min | 0.9 s |
+| total | 108 min | 967.9 s | 41 min | 283.3 s |
 
-The budgets are the architecture's, in which the two-core column binds. The characteriser writes the Liberty files itself, so "Liberty and Verilog" times the Verilog alone. The own tests take 2.0 s and 1.1 s of their row to extract three kit cells for the comparison's tests, a stage of its own in the log. The domino configuration has no cell drawn yet, so its stage only reads its files. The totals are the wall time of `.ci/run`. At commit 5f6bf87, before `hb_xor_xnor2_1`, the same runs took 40.0 s and 21.3 s.
+The budgets are the architecture's, in which the two-core column binds. The characteriser writes the Liberty files itself, so "Liberty and Verilog" times the Verilog alone. The own tests take 2.2 s and 1.6 s of their row to extract three kit cells for the comparison's tests, a stage of its own in the log. The domino configuration has no cell drawn yet, so its stage only reads its files. The totals are the wall time of `.ci/run`. At commit 59f3c56, before the encoder and the selector, the same runs took 145.5 s and 52.0 s.
+
+The rails test runs the rails bench about thirty times, and each run now simulates three cells for 650 ns. Run one after another it took 135 s on its own, so `tests/rails.test` starts its runs ahead, as many at once as `nproc` gives, and each test then takes its own run's output. That brought the own tests to 70 s on eight cores.
+
+A first eight-core run of the same commit took 357.3 s, with 238.0 s of characterisation, while two processes of an unrelated search shared the machine. The figures above come from a second run with the machine otherwise idle.
 
 ## Characteriser cost
 
-One ngspice process runs every grid point of one case of an arc. In the eight-core run above (`build/char/cost.txt`), the characterisation of the five cells cost, for each corner:
+One ngspice process runs every grid point of one case of an arc. In the eight-core run above (`build/char/cost.txt`), the characterisation of the seven cells cost, for each corner:
 
 | cell | runs | seconds of ngspice | per run |
 | --- | --- | --- | --- |
-| `hb_inv_1`, delay | 100 (2 tables of 49, and 2 refinement runs) | 0.84 to 0.91 s | 0.008 to 0.009 s |
-| `hb_inv_1`, energy | 98 | 0.61 to 0.65 s | 0.006 to 0.007 s |
-| `hb_inv_1`, capacitance and leakage | 2 processes | 0.29 to 0.34 s | |
-| `hb_tie`, `hb_tap`, `hb_fill_1`, leakage | 1 process each | 0.11 to 0.17 s each | |
-| `hb_xor_xnor2_1`, delay | 784 to 792 (16 cases of 49, and refinement runs) | 30.4 s (tt), 33.4 s (ss), 49.8 s (ss_cold) | 0.038, 0.043, 0.064 s |
-| `hb_xor_xnor2_1`, energy | 396 to 400 | 14.9 to 17.2 s | 0.038 to 0.043 s |
-| `hb_xor_xnor2_1`, capacitance and leakage | 3 to 9 processes | 0.6 to 2.8 s | |
+| `hb_inv_1`, delay | 100 (2 tables of 49, and 2 refinement runs) | 1.12 to 1.31 s | 0.011 to 0.013 s |
+| `hb_inv_1`, energy | 98 | 0.76 to 1.06 s | 0.008 to 0.011 s |
+| `hb_xor_xnor2_1`, delay | 784 to 792 (16 cases of 49, and refinement runs) | 39.3 s (tt), 47.9 s (ss), 62.7 s (ss_cold) | 0.050, 0.061, 0.080 s |
+| `hb_xor_xnor2_1`, energy | 396 to 400 | 18.9 to 24.3 s | 0.048 to 0.061 s |
+| `hb_booth_enc_1`, delay | 1,772 to 1,784 (36 cases of 49, and refinement runs) | 116.9 s (tt), 128.0 s (ss), 137.1 s (ss_cold) | 0.066, 0.072, 0.077 s |
+| `hb_booth_enc_1`, energy | 612 to 620 | 51.2 to 53.2 s | 0.083 to 0.087 s |
+| `hb_booth_enc_1`, capacitance and leakage | 4 processes | 1.4 to 1.7 s | |
+| `hb_booth_sel_1`, delay | 2,744 to 2,770 (56 cases of 49, and refinement runs) | 170.2 s (tt), 209.8 s (ss), 217.4 s (ss_cold) | 0.061, 0.076, 0.079 s |
+| `hb_booth_sel_1`, energy | 490 to 493 | 32.8 to 35.9 s | 0.067 to 0.073 s |
+| `hb_booth_sel_1`, capacitance and leakage | 6 processes | 6.6 to 7.8 s | |
+| other cells and processes | | under 1 s each | |
 
-That is 167 core-seconds at three corners for `hb_xor_xnor2_1` and about 6 for the other four cells, 173 in all, finished in 22.2 s of wall time on eight workers and 90.5 s on two. The cold corner costs the XOR-XNOR most, because its slowest delay runs wait 6 to 8 ns for the feedback loop and its capacitance runs need four lengths each to settle. The runs of the inverter cost less than at commit 5f6bf87 (0.014 s a delay run then), although its decks did not change. We have not found why. The projection below rests on the cost study's own run.
+That is 543 core-seconds at three corners for `hb_booth_enc_1`, 723 for `hb_booth_sel_1`, 222 for `hb_xor_xnor2_1` and about 9 for the other four cells, 1,497 in all, finished in 188.7 s of wall time on eight workers and 763 s on two. The XOR-XNOR cost 167 core-seconds at commit 59f3c56 with unchanged decks. Its runs now share the machine with eight busy workers for three minutes instead of twenty seconds, and we take that as the cause without having measured it. The encoder and the selector have no feedback loop, so unlike the XOR-XNOR they cost little more in the cold.
 
 ## Projection for the first release
 
@@ -51,17 +59,17 @@ The runs of each planned cell follow from its function: every sensitising case o
 | `hb_inv_1` | 2 | 98 | 98 | 8 |
 | `hb_buf_1` | 4 | 98 | 98 | 24 |
 | `hb_mux2_1` | 10 | 588 | 294 | 107 |
-| `hb_xor_xnor2_1` | 12 | 784 | 392 | 181 |
-| `hb_booth_enc_1` | 20 | 1,764 | 588 | 698 |
-| `hb_booth_sel_1` | 17 | 2,744 | 490 | 962 |
+| `hb_xor_xnor2_1` | 14, drawn | 784 | 392 | 222, measured |
+| `hb_booth_enc_1` | 24, drawn | 1,784 | 612 | 543, measured |
+| `hb_booth_sel_1` | 22, drawn | 2,770 | 491 | 723, measured |
 | `hb_comp42_1` | 40 | 14,112 | 1,274 | 6,635 |
 | `hb_domino_and2_1` | 7 | 294 | 294 | 72 |
 | `hb_domino_sel_1` | 21 | 3,528 | 588 | 1,217 |
-| first release | | | | 9,904 |
+| first release | | | | 9,551 |
 
-`hb_xor_xnor2_1` is now drawn, with 14 devices, and measured 167 core-seconds against the 181 projected here for 12 devices. Its cold corner alone took 70 of them (0.064 s a delay run against the stand-in's 0.040 s), because the feedback loop sets the length of every run. Cells with the same loop, `hb_comp42_1` above all, may cost more in the cold than the stand-ins say.
+The three drawn logic cells carry their cost from the eight-core run above. The encoder and the selector came out below their projections (543 against 698, and 723 against 962 core-seconds) although each has more devices than estimated, because without a feedback loop their runs cost 0.06 to 0.09 s, under the 0.092 s of sg13g2_mux4_1. The XOR-XNOR came out above its projection (222 against 181), and its cold corner costs most, because the feedback loop sets the length of every run. Cells with the same loop, `hb_comp42_1` above all, may cost more in the cold than the stand-ins say.
 
-The first release projects to 9,904 core-seconds, 165 core-minutes: 20.6 minutes on eight cores against the 10 of the budget, and 82.5 minutes on two against 40. It is over by a factor of 2.1 on both. The issue that asked for the projection set 12 minutes on eight cores; the architecture's later budget, after the finding on the two-core column, sets 10, and we follow the architecture. Within the whole CI, the eight-core total would be about 52 minutes, inside the 60 minutes that CI may take today, but the two-core total would be about 150 minutes, past the 110.
+The first release projects to 9,551 core-seconds, 159 core-minutes: 19.9 minutes on eight cores against the 10 of the budget, and 79.6 minutes on two against 40. It is over by a factor of 2.0 on both. The issue that asked for the projection set 12 minutes on eight cores; the architecture's later budget, after the finding on the two-core column, sets 10, and we follow the architecture. With the budgets of the other stages, the eight-core total would be about 51 minutes, inside the 60 minutes that CI may take today, but the two-core total would be about 148 minutes, past the 108 of the table above.
 
 `hb_comp42_1` is two thirds of the total. Its three outputs have 288 arc cases a corner, because the sum and C are XOR functions of all five inputs and every state of the other four inputs sensitises them.
 
