@@ -2,8 +2,6 @@ magic
 tech ihp-sg13g2
 magscale 1 2
 timestamp 1797728572
-<< error_p >>
-rect -26 252 0 512
 << nwell >>
 rect 0 252 2208 596
 << nmos >>

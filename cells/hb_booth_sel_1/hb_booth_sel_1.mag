@@ -2,8 +2,6 @@ magic
 tech ihp-sg13g2
 magscale 1 2
 timestamp 1797731298
-<< error_p >>
-rect -26 252 0 512
 << nwell >>
 rect 0 252 2016 596
 << nmos >>

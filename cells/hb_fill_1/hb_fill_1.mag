@@ -1,8 +1,6 @@
 magic
 tech ihp-sg13g2
 timestamp 1797708156
-<< error_p >>
-rect 48 126 62 298
 << nwell >>
 rect 0 126 48 298
 << metal1 >>

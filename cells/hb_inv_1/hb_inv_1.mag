@@ -2,8 +2,6 @@ magic
 tech ihp-sg13g2
 magscale 1 2
 timestamp 1797708299
-<< error_p >>
-rect 288 252 314 596
 << nwell >>
 rect 0 252 288 596
 << nmos >>

@@ -2,8 +2,6 @@ magic
 tech ihp-sg13g2
 magscale 1 2
 timestamp 1797708157
-<< error_p >>
-rect 384 252 385 596
 << nwell >>
 rect 0 252 384 596
 << nmos >>
