@@ -7,6 +7,8 @@ set typical_corner [lindex [limits::corners [file join $root signoff huddle_boot
 set inverter [cell::read [file join $root cells hb_inv_1 hb_inv_1.tcl]]
 set inverter_netlist [file join $root build extracted hb_inv_1.spice]
 set typical_liberty [file join $root build lib huddle_booth_typ_1p20V_25C.lib]
+set feedback_xor [cell::read [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.tcl]]
+set feedback_xor_netlist [file join $root build extracted hb_xor_xnor2_1.spice]
 
 # Candidate -> index -> {delay slew}, from a list of delays per index.
 proc candidates {args} {
@@ -388,8 +390,6 @@ test char-9.1 {one point of the typical Liberty against a second simulation} -bo
 } -result {1 1 1 1}
 
 # TWO OUTPUTS
-set feedback_xor [cell::read [file join $root cells hb_xor_xnor2_1 hb_xor_xnor2_1.tcl]]
-set feedback_xor_netlist [file join $root build extracted hb_xor_xnor2_1.spice]
 
 test char-10.1 {a two-output cell watches both outputs and its probes inside the cell} -body {
     char::watched [dict create description $feedback_xor output ZN]
@@ -437,7 +437,121 @@ test char-10.3 {hb_xor_xnor2_1 A to Z at 2.5074 ns and 1 fF agrees with 1 ps run
     set verdicts
 } -result {A non_unate 1 1 1 1}
 
-foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall} {
+# TABLE ENTRIES AGAINST 1 PS RUNS
+# Every sensitising case of an arc runs at the point with a fixed 1 ps step,
+# and the slowest by delay, with its transition, must agree with the entry of
+# the Liberty file that make built. The points of hb_xor_xnor2_1 are those
+# where an input edge must start the feedback loop while a heavy load holds
+# the output back.
+set corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
+
+proc corner_named {name} {
+    global corners
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# Each point is {corner cell related pin out slew_index load_index}.
+set fine_points {
+    {tt hb_xor_xnor2_1 A Z fall 6 6}
+    {ss hb_xor_xnor2_1 B ZN rise 6 6}
+    {ss_cold hb_xor_xnor2_1 A Z fall 5 6}
+    {ss_cold hb_xor_xnor2_1 B Z fall 5 6}
+    {ss_cold hb_xor_xnor2_1 B ZN rise 6 0}
+}
+
+proc fine_done {point number job found} {
+    global fine_runs
+    dict set fine_runs $point $number [dict get $found [dict get $job indices]]
+    return {}
+}
+
+# Runs every case of every point once, in parallel, and returns point ->
+# {delay slew} of the slowest case.
+proc fine_results {} {
+    global fine_points fine_runs root
+    if {[info exists fine_runs]} {
+        return [fine_slowest]
+    }
+    set fine_runs [dict create]
+    set jobs {}
+    foreach point $fine_points {
+        lassign $point corner_name cell related pin out slew_index load_index
+        set description [cell::read [file join $root cells $cell $cell.tcl]]
+        set netlist [file join $root build extracted $cell.spice]
+        if {![file isfile $netlist]} {
+            error "no $netlist: run make first"
+        }
+        set grid_point [lindex [char::grid_points] [expr {$slew_index * [llength $char::loads] + $load_index}]]
+        dict set grid_point step 1e-12
+        set number 0
+        foreach arc [cell::arcs $description] {
+            if {[dict get $arc related] ne $related || [dict get $arc pin] ne $pin} {
+                continue
+            }
+            foreach case [dict get $arc cases] {
+                if {[dict get $case out] ne $out} {
+                    continue
+                }
+                set job [char::fixed_delay_job $description [corner_named $corner_name] $netlist \
+                    $case $related $pin [list $grid_point]]
+                dict set job done [list ::fine_done $point $number]
+                lappend jobs $job
+                incr number
+            }
+        }
+    }
+    char::run_pool $jobs [exec nproc] [file join [temporaryDirectory] fine]
+    fine_slowest
+}
+
+proc fine_slowest {} {
+    global fine_runs
+    set result [dict create]
+    dict for {point runs} $fine_runs {
+        set candidates [dict create]
+        dict for {number values} $runs {
+            dict set candidates $number 0 $values
+        }
+        dict set result $point [dict get $runs [dict get [char::slowest $candidates] 0]]
+    }
+    return $result
+}
+
+# The delay and transition of a Liberty table entry, in seconds.
+proc table_entry {point} {
+    global root
+    lassign $point corner_name cell related pin out slew_index load_index
+    set path [file join $root build lib [file tail [dict get [corner_named $corner_name] lib]]]
+    if {![file isfile $path]} {
+        error "no $path: run make first"
+    }
+    set liberty [liberty::read $path]
+    foreach timing [dict get $liberty cells $cell pins $pin timing] {
+        if {[dict get $timing related_pin] eq $related} {
+            return [list [expr {[lindex [dict get $timing cell_$out values] $slew_index $load_index] * 1e-9}] \
+                [expr {[lindex [dict get $timing ${out}_transition values] $slew_index $load_index] * 1e-9}]]
+        }
+    }
+    error "$cell has no timing of $pin on $related"
+}
+
+set fine_number 1
+foreach point $fine_points {
+    lassign $point corner_name cell related pin out slew_index load_index
+    test char-11.$fine_number "$cell $related to $pin $out at $corner_name, [lindex $char::slews $slew_index] ns and [lindex $char::loads $load_index] pF, agrees with 1 ps runs" -body {
+        lassign [dict get [fine_results] $point] delay slew
+        lassign [table_entry $point] table_delay table_slew
+        list [char::agrees $delay $table_delay] [char::agrees $slew $table_slew]
+    } -result {1 1}
+    incr fine_number
+}
+
+foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall fine} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests
