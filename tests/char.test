@@ -306,6 +306,86 @@ test char-8.9 {a point takes its first step from the slew one row up at the same
     list [expr {$used <= $forecast * 1.0001}] [expr {$used < [char::ramp 2.5074] / 10}]
 } -result {1 1}
 
+# Probe edges. At tt a slope of 7.2 GV/s is a 100 ps edge (0.72 V of 20% to
+# 80% swing), which allows a 25 ps step. The probes of hb_xor_xnor2_1 are
+# xcell.xor and xcell.xnor, in that order.
+proc feedback_delay_job {step pass} {
+    global feedback_xor typical_corner feedback_xor_netlist
+    char::plan $feedback_xor $typical_corner $feedback_xor_netlist
+    char::delay_job [dict create description $feedback_xor corner $typical_corner \
+        netlist $feedback_xor_netlist ports [char::ports $feedback_xor_netlist hb_xor_xnor2_1]] A>Z/fall 0 \
+        [list [dict create index 48 slew 2.5074 load 0.3 step $step pass $pass]]
+}
+
+test char-8.14 {the delay deck reads the steepest slope of every probe, and of no output} -body {
+    set job [feedback_delay_job 4.18e-10 1]
+    set text [dict get $job text]
+    list [dict get $job fields] [regexp {vecmax\(abs\(v\(xcell\.xnor\)\[1,hb_span\]} $text] \
+        [regexp {abs\(v\(zn?\)\[} $text] [regexp -all {echo "HB delay 48 \S+ \S+ \S+ \S+ \S+ \S+"} $text]
+} -result {6 1 0 1}
+
+test char-8.15 {a probe edge under four steps runs the point again at a quarter of that edge over 1.25} -body {
+    set again [char::DelayDone [feedback_delay_job 4.18e-10 1] {48 {1.8e-9 1.6e-9 40 4.18e-10 7.2e9 1e9}}]
+    set point [first_point [lindex $again 0]]
+    list [format %.4g [dict get $point step]] [dict get $point pass]
+} -result {2e-11 2}
+
+test char-8.16 {the faster of two probe edges sets the step, in either order} -body {
+    set first [first_point [lindex [char::DelayDone [feedback_delay_job 4.18e-10 1] \
+        {48 {1.8e-9 1.6e-9 40 4.18e-10 7.2e9 3.6e9}}] 0]]
+    set second [first_point [lindex [char::DelayDone [feedback_delay_job 4.18e-10 1] \
+        {48 {1.8e-9 1.6e-9 40 4.18e-10 3.6e9 7.2e9}}] 0]]
+    list [format %.4g [dict get $first step]] [format %.4g [dict get $second step]]
+} -result {2e-11 2e-11}
+
+test char-8.17 {an output edge finer than the probes' sets the step} -body {
+    set point [first_point [lindex [char::DelayDone [feedback_delay_job 2e-11 1] \
+        {48 {1.8e-9 1e-10 40 2e-11 7.2e9 1e9}}] 0]]
+    format %.4g [dict get $point step]
+} -result 8e-12
+
+test char-8.18 {a probe edge just over four steps is kept, and one just under runs again} -body {
+    set kept [char::DelayDone [feedback_delay_job 2.5e-11 2] {48 {1.8e-9 1.6e-9 400 2.5e-11 7.19e9 1e9}}]
+    set allowed [lindex [dict get $char::results(hb_xor_xnor2_1/tt) groups A>Z/fall fine 0 48] 3]
+    set again [char::DelayDone [feedback_delay_job 2.5e-11 2] {48 {1.8e-9 1.6e-9 400 2.5e-11 7.21e9 1e9}}]
+    list [llength $kept] [format %.5g $allowed] [llength $again]
+} -result {0 2.5035e-11 1}
+
+test char-8.19 {a probe edge still under four steps after five runs fails and names its probe} -body {
+    char::DelayDone [feedback_delay_job 2.5e-11 5] {48 {1.8e-9 1.6e-9 400 2.5e-11 1e9 7.21e9}}
+} -returnCodes error -match glob -result {char: hb_xor_xnor2_1/tt * point 48: xcell.xnor edge of 9.98613e-11 s still under 4 steps after 5 runs}
+
+test char-8.20 {a probe that never moved allows what the output allows} -body {
+    char::DelayDone [feedback_delay_job 1e-11 1] {48 {1.8e-9 1.6e-9 4000 1e-11 0 0}}
+    format %.4g [lindex [dict get $char::results(hb_xor_xnor2_1/tt) groups A>Z/fall fine 0 48] 3]
+} -result 1.6e-10
+
+test char-8.21 {a slope that is not a number fails} -body {
+    char::DelayDone [feedback_delay_job 1e-11 1] {48 {1.8e-9 1.6e-9 4000 1e-11 nan 1e9}}
+} -returnCodes error -match glob -result {char: hb_xor_xnor2_1/tt *: slope of xcell.xor is not a number: nan}
+
+test char-8.23 {an energy run takes the largest step that its delay run's edges allowed} -body {
+    char::DelayDone [feedback_delay_job 2e-11 2] {48 {1.8e-9 1.6e-9 400 2e-11 7.2e9 1e9}}
+    set job [char::energy_job [dict create description $feedback_xor corner $typical_corner \
+        netlist $feedback_xor_netlist ports [char::ports $feedback_xor_netlist hb_xor_xnor2_1]] A>Z/fall 0 {48} 1]
+    format %.4g [dict get [first_point $job] step]
+} -result 2.5e-11
+
+# A straight ramp of 1.2 V in 1 ns, written as a source, must read 1.2 GV/s.
+test char-8.24 {the slope lines read a known ramp} -body {
+    set folder [file join [temporaryDirectory] slope]
+    file mkdir $folder
+    char::write_file [file join $folder .spiceinit] [char::spiceinit]
+    char::write_file [file join $folder slope.sp] [join [list "* slope" \
+        "vramp n 0 pwl(0 0 1n 0 2n 1.2 3n 1.2)" "rload n 0 1k" .control \
+        "tran 10p 3n" {*}[char::slope_lines hb_rate n] {echo "RATE $&hb_rate"} .endc .end ""] \n]
+    set output [exec sh -c {cd "$1" && ngspice -b slope.sp 2>&1} sh $folder]
+    if {![regexp -line {^RATE (\S+)$} $output -> rate]} {
+        error "no rate in: $output"
+    }
+    list [format %.4g $rate] [format %.4g [char::slope_edge 1.2 $rate]]
+} -result {1.2e+09 6e-10}
+
 proc capacitance_probe {pass} {
     global inverter typical_corner inverter_netlist
     char::capacitance_job [dict create description $inverter corner $typical_corner \
@@ -551,7 +631,7 @@ foreach point $fine_points {
     incr fine_number
 }
 
-foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall fine} {
+foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall fine slope} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

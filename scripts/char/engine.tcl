@@ -11,11 +11,14 @@ namespace eval char {
     variable slew_high 0.8
 
     # TIME STEP
-    # The largest step is the input ramp over ramp_steps. A point whose output
-    # edge then holds fewer than edge_steps steps runs again with the output
-    # slew over edge_steps and a margin, at most passes times in all.
+    # The largest step is the input ramp over ramp_steps. The output's edge
+    # must then hold edge_steps steps, and the edge of every probe, taken as
+    # the 20% to 80% time of a straight ramp at the probe's steepest slope,
+    # probe_steps. A point that misses either runs again with the largest
+    # step they allow over a margin, at most passes times in all.
     variable ramp_steps 10
     variable edge_steps 10
+    variable probe_steps 4
     variable passes 5
     variable refine_margin 1.25           ;# a measured slew shrinks as the step does
 
@@ -38,6 +41,7 @@ namespace eval char {
 
     variable results
     variable failures {}
+    variable number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}   ;# as ngspice prints it
 }
 
 # NETLIST AND MODELS
@@ -154,17 +158,21 @@ proc char::thresholds {vdd out} {
 # DELAY DECK
 # Each point is a dict of index, slew (ns), load (pF) and step (s). The run
 # stops once the output has passed its last threshold and the input its 50%
-# point, and prints delay, slew, the number of time points and the step it
-# used. The points run row by row, and the output slew at the same load one
-# row up forecasts this one's: the step is the smaller of the point's and
-# that slew over the refinement divisor, which spares most reruns.
+# point, and prints delay, slew, the number of time points, the step it used
+# and the steepest slope (V/s) of every probe. The points run row by row,
+# and the largest step that the edges allowed at the same load one row up
+# forecasts this one's: the step is the smaller of the point's and that step
+# over the refinement margin, which spares most reruns.
 proc char::delay_body {job} {
     variable delay_level
+    variable slew_low
+    variable slew_high
     variable start_time
     variable stop_time
     variable loads
     variable refine_margin
     variable edge_steps
+    variable probe_steps
     set vdd [dict get $job corner vdd]
     set edge [dict get $job edge]
     set out [dict get $job out]
@@ -173,8 +181,9 @@ proc char::delay_body {job} {
     lassign [thresholds $vdd $out] first last
     set middle [expr {$delay_level * $vdd}]
     set compare [expr {$out eq "rise" ? ">" : "<"}]
+    set probes [probe_nodes $job]
+    set limit [expr {($slew_high - $slew_low) * $vdd / $probe_steps}]
 
-    set divisor [expr {$refine_margin * $edge_steps}]
     set lines [list "let hb_column = vector([llength $loads]) * 0" {*}[side_lines $job [dict get $job side]]]
     foreach point [dict get $job points] {
         set slew [dict get $point slew]
@@ -184,8 +193,8 @@ proc char::delay_body {job} {
             "alter cload = [Number [expr {[dict get $point load] * 1e-12}]]" \
             "let hb_step = [Number [dict get $point step]]" \
             "if hb_column\[$column\] > 0" \
-            "  if hb_column\[$column\] / $divisor < hb_step" \
-            "    let hb_step = hb_column\[$column\] / $divisor" \
+            "  if hb_column\[$column\] / $refine_margin < hb_step" \
+            "    let hb_step = hb_column\[$column\] / $refine_margin" \
             "  end" \
             "end" \
             "stop when v($output) $compare [Number $last] when time > [Number $input_middle]" \
@@ -193,13 +202,48 @@ proc char::delay_body {job} {
             "meas tran hb_delay trig v($input) val=[Number $middle] $edge=1 targ v($output) val=[Number $middle] $out=1" \
             "meas tran hb_slew trig v($output) val=[Number $first] $out=1 targ v($output) val=[Number $last] $out=1" \
             "let hb_points = length(time)" \
-            "echo \"HB delay [dict get $point index] \$&hb_delay \$&hb_slew \$&hb_points \$&hb_step\"" \
-            "set hb_forecast = \"\$&hb_slew\"" \
+            "let hb_allowed = hb_slew / $edge_steps"
+        set fields {$&hb_delay $&hb_slew $&hb_points $&hb_step}
+        set number 0
+        foreach node $probes {
+            lappend lines {*}[slope_lines hb_rate$number $node] \
+                "if hb_rate$number * hb_allowed > [Number $limit]" \
+                "  let hb_allowed = [Number $limit] / hb_rate$number" \
+                "end"
+            lappend fields "\$&hb_rate$number"
+            incr number
+        }
+        lappend lines \
+            "echo \"HB delay [dict get $point index] [join $fields]\"" \
+            "set hb_forecast = \"\$&hb_allowed\"" \
             "delete all" \
             "destroy all" \
             "let hb_column\[$column\] = \$hb_forecast"
     }
     join $lines \n
+}
+
+# The steepest slope of a node over the run, from the differences between
+# neighbouring time points, as a vector of one element.
+proc char::slope_lines {name node} {
+    list "let hb_span = length(time) - 1" \
+        "let $name = vecmax(abs(v($node)\[1,hb_span\] - v($node)\[0,hb_span - 1\]) / (time\[1,hb_span\] - time\[0,hb_span - 1\]))"
+}
+
+proc char::probe_nodes {job} {
+    lmap node [dict get $job description probes] {
+        string cat xcell. [string tolower $node]
+    }
+}
+
+# The 20% to 80% time of a straight ramp with the given slope.
+proc char::slope_edge {vdd rate} {
+    variable slew_low
+    variable slew_high
+    if {$rate <= 0} {
+        return Inf
+    }
+    expr {($slew_high - $slew_low) * $vdd / $rate}
 }
 
 # ENERGY DECK
@@ -336,7 +380,7 @@ proc char::read_output {text kind fields indices} {
         {^No\. of Data Rows : \d+$}
         {^hb_\w+ += +[-+0-9.e]+( +(targ|trig|from|to|at)= +[-+0-9.e]+)*$}
     }
-    set number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}
+    variable number
     set found [dict create]
     set lines [lmap line [split $text \n] {string trimright $line \r}]
     set line_number 0
@@ -643,8 +687,8 @@ proc char::delay_job {base group number points} {
         edge [dict get $candidate edge] out [dict get $candidate out] \
         side [dict get $candidate side] points $points]]
     set title "delay [dict get $base description name] [dict get $job input] [dict get $job edge] to [dict get $job output] [dict get $job out] side {[dict get $job side]} at [dict get $base corner name]"
-    job $job delay $title 4 [lmap point $points {dict get $point index}] \
-        [namespace current]::DelayDone delay_body
+    job $job delay $title [expr {4 + [llength [probe_nodes $job]]}] \
+        [lmap point $points {dict get $point index}] [namespace current]::DelayDone delay_body
 }
 
 proc char::capacitance_job {base input pass} {
@@ -735,7 +779,6 @@ proc char::CapacitanceDone {job found} {
 
 proc char::DelayDone {job found} {
     variable results
-    variable edge_steps
     variable passes
     variable refine_margin
     set cell_key [key $job]
@@ -745,21 +788,22 @@ proc char::DelayDone {job found} {
     set again {}
     foreach point [dict get $job points] {
         set index [dict get $point index]
-        lassign [dict get $found $index] delay slew points step
+        set rates [lassign [dict get $found $index] delay slew points step]
         dict set point step $step
         if {$slew <= 0} {
             error "char: $cell_key [dict get $job title] point $index: slew $slew"
         }
-        if {$slew < $edge_steps * $step} {
+        lassign [allowed_step $job $slew $rates $step] allowed short
+        if {$short ne ""} {
             if {[dict get $point pass] >= $passes} {
-                error "char: $cell_key [dict get $job title] point $index: output edge of $slew s still under $edge_steps steps after $passes runs"
+                error "char: $cell_key [dict get $job title] point $index: $short after $passes runs"
             }
-            dict set point step [expr {$slew / ($refine_margin * $edge_steps)}]
+            dict set point step [expr {$allowed / $refine_margin}]
             dict incr point pass
             lappend again $point
             continue
         }
-        dict set results($cell_key) groups $group fine $number $index [list $delay $slew [dict get $point step]]
+        dict set results($cell_key) groups $group fine $number $index [list $delay $slew [dict get $point step] $allowed]
         set pending [dict get $results($cell_key) groups $group pending $number]
         dict set results($cell_key) groups $group pending $number [lsearch -all -inline -exact -not $pending $index]
     }
@@ -767,6 +811,32 @@ proc char::DelayDone {job found} {
         return [list [delay_job $job $group $number $again]]
     }
     Advance $job
+}
+
+# The largest step that the edges of a delay run allow, and the edge that
+# the step a run used was too coarse for, or nothing: the output's slew must
+# hold edge_steps steps, and each probe's edge at its steepest slope
+# probe_steps. The slopes are in the order of probe_nodes.
+proc char::allowed_step {job slew rates step} {
+    variable number
+    variable edge_steps
+    variable probe_steps
+    set allowed [expr {$slew / $edge_steps}]
+    set short {}
+    if {$slew < $edge_steps * $step} {
+        set short "output edge of $slew s still under $edge_steps steps"
+    }
+    foreach node [probe_nodes $job] rate $rates {
+        if {![regexp "^$number\$" $rate] || $rate < 0} {
+            error "char: [key $job] [dict get $job title]: slope of $node is not a number: $rate"
+        }
+        set time [slope_edge [dict get $job corner vdd] $rate]
+        if {$time < $probe_steps * $step && ($short eq "" || $time / $probe_steps < $allowed)} {
+            set short "$node edge of [Number $time] s still under $probe_steps steps"
+        }
+        set allowed [expr {min($allowed, $time / $probe_steps)}]
+    }
+    list $allowed $short
 }
 
 # Once every case of an output edge has all its points, the slowest case at
@@ -799,7 +869,6 @@ proc char::energy_job {base group number indices pass} {
     variable results
     variable start_time
     variable settle_slews
-    variable edge_steps
     set cell_key [key $base]
     set entry [dict get $results($cell_key) groups $group]
     set points {}
@@ -808,11 +877,11 @@ proc char::energy_job {base group number indices pass} {
         if {$index ni $indices} {
             continue
         }
-        lassign [dict get $entry fine $number $index] delay slew step
+        lassign [dict get $entry fine $number $index] delay slew step allowed
         set ramp [ramp [dict get $point slew]]
         set middle [expr {$start_time + 0.5 * $ramp + $delay}]
         set end [expr {max($start_time + $ramp, $middle) + $pass * $settle_slews * $slew}]
-        dict set point step [expr {max($step, $slew / $edge_steps)}]
+        dict set point step $allowed
         dict set point end $end
         dict set point pass $pass
         lappend points $point
@@ -1042,6 +1111,6 @@ proc char::fixed_delay_job {description corner netlist case related output point
         ports [ports $netlist [dict get $description name]] \
         input $related output $output edge [dict get $case edge] out [dict get $case out] \
         side [dict get $case side] points $points]
-    job $base delay "fixed-step delay [dict get $description name] $related to $output" 4 \
-        [lmap point $points {dict get $point index}] {} delay_body
+    job $base delay "fixed-step delay [dict get $description name] $related to $output" \
+        [expr {4 + [llength [probe_nodes $base]]}] [lmap point $points {dict get $point index}] {} delay_body
 }
