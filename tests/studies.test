@@ -28,6 +28,45 @@ test studies-1.5 {the largest energy difference is found in either order} -body 
     list [lindex [step_study::worst_energy $rows] 1] [lindex [step_study::worst_energy [lreverse $rows]] 1]
 } -result {first first}
 
+# The reference is the slower case of the 1 ps runs at each point, and the
+# characteriser picked case 0 at both points.
+set entry {chosen {0 0 1 0} fine {0 {0 {1.00e-10 2e-11 1e-12} 1 {2.00e-10 3e-11 1e-12}}}}
+
+test studies-1.6 {an entry is held to the slowest 1 ps case, with its slew, in either order} -body {
+    set candidates {0 {0 {1.01e-10 2e-11} 1 {2.0e-10 3e-11}} 1 {0 {1.05e-10 9e-11} 1 {1.5e-10 3e-11}}}
+    set reversed {1 {0 {1.05e-10 9e-11} 1 {1.5e-10 3e-11}} 0 {0 {1.01e-10 2e-11} 1 {2.0e-10 3e-11}}}
+    lmap pick [list [step_study::entries cell $candidates $entry] [step_study::entries cell $reversed $entry]] {
+        lassign $pick rows picks
+        list [lmap row $rows {lassign $row where reference value; format %.3g/%.3g $reference $value}] $picks
+    }
+} -result {{{1.05e-10/1e-10 9e-11/2e-11 2e-10/2e-10 3e-11/3e-11} 1} {{1.05e-10/1e-10 9e-11/2e-11 2e-10/2e-10 3e-11/3e-11} 1}}
+
+test studies-1.7 {a sweep at a corner that is not in the limits fails} -body {
+    step_study::sweep [temporaryDirectory] nokit hb_inv_1 A Y rise 0 0 1e-12
+} -returnCodes error -result {step_study: no corner nokit}
+
+test studies-1.8 {a sweep just past the last load of the grid fails} -body {
+    step_study::sweep [temporaryDirectory] tt hb_inv_1 A Y rise 0 7 1e-12
+} -returnCodes error -result {step_study: no table point 0 7}
+
+test studies-1.9 {a sweep of an arc that the cell does not have fails} -body {
+    step_study::sweep [temporaryDirectory] tt hb_inv_1 A Y garbled 0 0 1e-12
+} -returnCodes error -result {step_study: hb_inv_1 has no garbled arc from A to Y}
+
+test studies-1.10 {a 2 ps energy deck stops at its end by a condition, on a transient 1 ns longer} -body {
+    step_study::StopAtEnd "* energy\nalter cload = 1e-13\ntran 2e-12 6.539e-09 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=6.539e-09\n"
+} -result "* energy\nalter cload = 1e-13\nstop when time > 6.539e-09\ntran 2e-12 7.539e-09 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=6.539e-09\n"
+
+test studies-1.11 {an energy deck with two transients, or none, fails} -body {
+    list [catch {step_study::StopAtEnd "tran 2e-12 1e-9 0 2e-12\ntran 2e-12 2e-9 0 2e-12\n"} first] $first \
+        [catch {step_study::StopAtEnd "op\n"} second] $second
+} -result {1 {step_study: no single transient in the energy deck} 1 {step_study: no single transient in the energy deck}}
+
+test studies-1.12 {a cell's summary counts the entries outside the allowance and names the worst} -body {
+    set lines [step_study::summary hb_inv_1 {{a 100e-12 102e-12} {b 20e-12 20.1e-12}} 1 {{e 0.004 0.0041}}]
+    list [lindex $lines 2] [string match {*largest energy difference: 0.1000 fJ, at e *} [lindex $lines 5]] [string match {*2.000 of the allowance, at a *} [lindex $lines 1]]
+} -result {{  entries outside the allowance: 1} 1 1}
+
 # COST STUDY
 test studies-2.1 {the smallest stand-in at or above the device count sets the cost} -body {
     set table {26 0.03 2 0.01 12 0.02}

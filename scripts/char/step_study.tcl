@@ -37,9 +37,11 @@ proc step_study::worst_energy {rows} {
     }}
 }
 
-# Characterises the cells at every corner, then runs every table point of
-# the delays and slews again at a fixed 1 ps step, and every energy point at
-# a fixed 2 ps step that ends where the characteriser's run ends.
+# Characterises the cells at every corner, then runs every case of every
+# arc again at every table point with a fixed 1 ps step, and compares each
+# table entry with the slowest case of those runs, delay and slew. Every
+# energy entry runs again at a fixed 2 ps step that ends where the
+# characteriser's run ends.
 proc step_study::run {work cells} {
     set corners [limits::corners signoff/huddle_booth.limits.toml]
     set jobs {}
@@ -51,8 +53,8 @@ proc step_study::run {work cells} {
     }
     char::run_pool $jobs [exec nproc] $work
 
-    variable rows {}
     variable energy_rows {}
+    variable fine [dict create]
     set checks {}
     foreach corner $corners {
         foreach cell $cells {
@@ -63,18 +65,20 @@ proc step_study::run {work cells} {
                 ports [char::ports $netlist $cell]]
             dict for {group entry} [dict get $char::results($cell_key) groups] {
                 set arc [dict get $entry arc]
+                set number 0
+                foreach case [dict get $entry candidates] {
+                    foreach row [Rows] {
+                        set job [char::fixed_delay_job $description $corner $netlist $case \
+                            [dict get $arc related] [dict get $arc pin] $row]
+                        dict set job done [list [namespace current]::DelayRun $cell_key $group $number]
+                        lappend checks $job
+                    }
+                    incr number
+                }
                 dict for {index number} [dict get $entry chosen] {
-                    set case [lindex [dict get $entry candidates] $number]
-                    set point [lindex [char::grid_points] $index]
-                    dict set point step 1e-12
-                    set job [char::fixed_delay_job $description $corner $netlist $case \
-                        [dict get $arc related] [dict get $arc pin] [list $point]]
-                    dict set job done [list [namespace current]::DelayChecked $cell_key $group $index $number]
-                    lappend checks $job
-
                     set job [char::energy_job $base $group $number [list $index] 1]
                     dict set job points [lmap point [dict get $job points] {dict set point step 2e-12}]
-                    dict set job text [char::deck $job [char::energy_body $job]]
+                    dict set job text [StopAtEnd [char::deck $job [char::energy_body $job]]]
                     dict set job done [list [namespace current]::EnergyChecked $cell_key $group $index]
                     lappend checks $job
                 }
@@ -82,20 +86,100 @@ proc step_study::run {work cells} {
         }
     }
     char::run_pool $checks [exec nproc] $work
-    lassign [worst_share $rows] share where
-    lassign [worst_energy $energy_rows] energy energy_where
-    join [list "delay and slew points compared: [llength $rows]" \
-        [format "largest error: %.3f of the allowance, at %s" $share $where] \
-        "energy points compared: [llength $energy_rows]" \
-        [format "largest energy difference: %.4f fJ, at %s" $energy $energy_where]] \n
+
+    set picks [dict create]
+    set cell_rows [dict create]
+    dict for {cell_key groups} $fine {
+        set cell [lindex [split $cell_key /] 0]
+        dict for {group candidates} $groups {
+            lassign [entries "$cell_key $group" $candidates \
+                [dict get $char::results($cell_key) groups $group]] group_rows group_picks
+            dict lappend cell_rows $cell {*}$group_rows
+            dict incr picks $cell $group_picks
+        }
+    }
+    set cell_energy [dict create]
+    foreach row $energy_rows {
+        dict lappend cell_energy [lindex [split [lindex $row 0] /] 0] $row
+    }
+    set lines {}
+    foreach cell $cells {
+        if {![dict exists $cell_rows $cell] || ![dict exists $cell_energy $cell]} {
+            error "step_study: no entries of $cell"
+        }
+        lappend lines {*}[summary $cell [dict get $cell_rows $cell] [dict get $picks $cell] \
+            [dict get $cell_energy $cell]]
+    }
+    join $lines \n
 }
 
-proc step_study::DelayChecked {cell_key group index number job found} {
-    variable rows
-    lassign [dict get $found $index] delay slew
-    lassign [dict get $char::results($cell_key) groups $group fine $number $index] our_delay our_slew
-    lappend rows [list "$cell_key $group point $index delay" $delay $our_delay] \
-        [list "$cell_key $group point $index slew" $slew $our_slew]
+# The lines of one cell's results.
+proc step_study::summary {cell rows picks energy_rows} {
+    lassign [worst_share $rows] share where
+    set over [llength [lsearch -all -exact [lmap row $rows {
+        lassign $row -> reference value
+        char::agrees $reference $value
+    }] 0]]
+    lassign [worst_energy $energy_rows] energy energy_where
+    lassign [lsearch -inline -index 0 -exact $rows $where] -> reference value
+    lassign [lsearch -inline -index 0 -exact $energy_rows $energy_where] -> energy_reference energy_value
+    list "$cell: delay and slew entries compared: [llength $rows]" \
+        [format "  largest error: %.3f of the allowance, at %s (%.5g s against %.5g s at 1 ps)" \
+            $share $where $value $reference] \
+        "  entries outside the allowance: $over" \
+        "  entries whose slowest case differs from the 1 ps runs: $picks" \
+        "  energy entries compared: [llength $energy_rows]" \
+        [format "  largest energy difference: %.4f fJ, at %s (%.4f fJ against %.4f fJ at 2 ps)" \
+            $energy $energy_where [expr {$energy_value * 1e3}] [expr {$energy_reference * 1e3}]]
+}
+
+# Rows of {where reference value} for the delay and slew of every entry of
+# one output edge, the reference being the slowest of the 1 ps runs of every
+# case (number -> index -> {delay slew}), and the number of entries whose
+# slowest case differs from the characteriser's.
+proc step_study::entries {where candidates entry} {
+    set rows {}
+    set picks 0
+    dict for {index number} [char::slowest $candidates] {
+        lassign [dict get $candidates $number $index] delay slew
+        set ours [dict get $entry chosen $index]
+        lassign [dict get $entry fine $ours $index] our_delay our_slew
+        lappend rows [list "$where point $index delay" $delay $our_delay] \
+            [list "$where point $index slew" $slew $our_slew]
+        if {$ours != $number} {
+            incr picks
+        }
+    }
+    list $rows $picks
+}
+
+# The deck of a one-point energy run, made to stop at its end by a stop
+# condition and not by the end of the transient. At a fixed 2 ps step,
+# ngspice can reach the end of a transient with a last step of 1e-24 s,
+# which it rejects as too small (seen at ends of 6.539 ns and 21.748 ns).
+proc step_study::StopAtEnd {text} {
+    if {[llength [regexp -all -line -inline {^tran \S+ \S+ 0 \S+$} $text]] != 1
+            || ![regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step end]} {
+        error "step_study: no single transient in the energy deck"
+    }
+    string map [list $line "stop when time > $end\ntran $step [char::Number [expr {$end + 1e-9}]] 0 $step"] $text
+}
+
+# The table points in rows of one input slew, each point with a 1 ps step.
+proc step_study::Rows {} {
+    set rows {}
+    foreach point [char::grid_points] {
+        dict set point step 1e-12
+        dict lappend rows [dict get $point slew] $point
+    }
+    dict values $rows
+}
+
+proc step_study::DelayRun {cell_key group number job found} {
+    variable fine
+    dict for {index values} $found {
+        dict set fine $cell_key $group $number $index [lrange $values 0 1]
+    }
     return {}
 }
 
@@ -111,10 +195,91 @@ proc step_study::EnergyChecked {cell_key group index job found} {
     return {}
 }
 
+# Runs every case of one arc at one table point with each of the given
+# fixed steps (s), and prints each delay against the finest step's, and the
+# edge of every probe in the finest run.
+proc step_study::sweep {work corner_name cell related pin out slew_index load_index steps} {
+    set corner {}
+    foreach candidate [limits::corners signoff/huddle_booth.limits.toml] {
+        if {[dict get $candidate name] eq $corner_name} {
+            set corner $candidate
+        }
+    }
+    if {$corner eq ""} {
+        error "step_study: no corner $corner_name"
+    }
+    set description [cell::read cells/$cell/$cell.tcl]
+    set netlist [file normalize build/extracted/$cell.spice]
+    set index [expr {$slew_index * [llength $char::loads] + $load_index}]
+    set point [lindex [char::grid_points] $index]
+    if {$point eq "" || $load_index >= [llength $char::loads]} {
+        error "step_study: no table point $slew_index $load_index"
+    }
+    set steps [lsort -real $steps]
+    set cases {}
+    foreach arc [cell::arcs $description] {
+        if {[dict get $arc related] eq $related && [dict get $arc pin] eq $pin} {
+            foreach case [dict get $arc cases] {
+                if {[dict get $case out] eq $out} {
+                    lappend cases $case
+                }
+            }
+        }
+    }
+    if {[llength $cases] == 0} {
+        error "step_study: $cell has no $out arc from $related to $pin"
+    }
+
+    variable swept [dict create]
+    set jobs {}
+    foreach case $cases {
+        foreach step $steps {
+            set job [char::fixed_delay_job $description $corner $netlist $case $related $pin \
+                [list [dict set point step $step]]]
+            dict set job done [list [namespace current]::Swept [dict get $case side] $step]
+            lappend jobs $job
+        }
+    }
+    char::run_pool $jobs [exec nproc] $work
+
+    set lines [list "$cell $related to $pin $out at $corner_name, [dict get $point slew] ns and [dict get $point load] pF"]
+    set probes [char::probe_nodes [dict create description $description]]
+    foreach case $cases {
+        set side [dict get $case side]
+        set finest [dict get $swept $side [lindex $steps 0]]
+        set edges [lmap node $probes rate [lrange $finest 4 end] {
+            format "%s %.0f ps" $node [expr {[char::slope_edge [dict get $corner vdd] $rate] * 1e12}]
+        }]
+        lappend lines "side {$side}: probe edges at [format %g [expr {[lindex $steps 0] * 1e12}]] ps: [join $edges {, }]"
+        foreach step $steps {
+            set delay [lindex [dict get $swept $side $step] 0]
+            lappend lines [format "  step %6g ps: delay %.5g ns, %+.3f%%" [expr {$step * 1e12}] [expr {$delay * 1e9}] \
+                [expr {100.0 * ($delay - [lindex $finest 0]) / [lindex $finest 0]}]]
+        }
+    }
+    join $lines \n
+}
+
+proc step_study::Swept {side step job found} {
+    variable swept
+    dict set swept $side $step [dict get $found [dict get $job indices]]
+    return {}
+}
+
 # Run from the project's root after make:
 #     tclsh scripts/char/step_study.tcl WORKDIR CELL...
+#     tclsh scripts/char/step_study.tcl -sweep WORKDIR CORNER CELL RELATED PIN OUT SLEW_INDEX LOAD_INDEX STEP...
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {puts [step_study::run [lindex $argv 0] [lrange $argv 1 end]]} message]} {
+    if {[lindex $argv 0] eq "-sweep"} {
+        set command [list step_study::sweep {*}[lrange $argv 1 8] [lrange $argv 9 end]]
+        if {[llength $argv] < 10} {
+            puts stderr "usage: tclsh scripts/char/step_study.tcl -sweep WORKDIR CORNER CELL RELATED PIN OUT SLEW_INDEX LOAD_INDEX STEP..."
+            exit 2
+        }
+    } else {
+        set command [list step_study::run [lindex $argv 0] [lrange $argv 1 end]]
+    }
+    if {[catch {puts [{*}$command]} message]} {
         puts stderr $message
         exit 1
     }
