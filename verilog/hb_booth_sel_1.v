@@ -12,10 +12,10 @@ module hb_booth_sel_1 (X, XL, NEG, SHIFT, ZERO, PP);
   assign PP = ~ZERO & (((SHIFT & XL) | (~SHIFT & X)) ^ NEG);
 
   specify
-    (X => PP) = (0.333165, 0.301624);
-    (XL => PP) = (0.327436, 0.296314);
-    (NEG => PP) = (0.307084, 0.299062);
-    (SHIFT => PP) = (0.338025, 0.305425);
+    (X => PP) = (0.332744, 0.301599);
+    (XL => PP) = (0.326848, 0.296233);
+    (NEG => PP) = (0.306854, 0.298877);
+    (SHIFT => PP) = (0.337376, 0.305422);
     (ZERO => PP) = (0.194515, 0.153951);
   endspecify
 endmodule
