@@ -520,9 +520,11 @@ test char-10.3 {hb_xor_xnor2_1 A to Z at 2.5074 ns and 1 fF agrees with 1 ps run
 # TABLE ENTRIES AGAINST 1 PS RUNS
 # Every sensitising case of an arc runs at the point with a fixed 1 ps step,
 # and the slowest by delay, with its transition, must agree with the entry of
-# the Liberty file that make built. The points of hb_xor_xnor2_1 are those
-# where an input edge must start the feedback loop while a heavy load holds
-# the output back.
+# the Liberty file that make built. The first five points are those of
+# hb_xor_xnor2_1 where an input edge must start the feedback loop while a
+# load holds the output back; the last three are the entries of the
+# XOR-XNOR, the encoder and the selector that came closest to the allowance
+# in the step study.
 set corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
 
 proc corner_named {name} {
@@ -542,6 +544,9 @@ set fine_points {
     {ss_cold hb_xor_xnor2_1 A Z fall 5 6}
     {ss_cold hb_xor_xnor2_1 B Z fall 5 6}
     {ss_cold hb_xor_xnor2_1 B ZN rise 6 0}
+    {ss_cold hb_xor_xnor2_1 A Z fall 5 0}
+    {tt hb_booth_enc_1 B1 SHIFT rise 6 2}
+    {tt hb_booth_sel_1 SHIFT PP rise 5 1}
 }
 
 proc fine_done {point number job found} {

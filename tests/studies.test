@@ -53,13 +53,15 @@ test studies-1.9 {a sweep of an arc that the cell does not have fails} -body {
     step_study::sweep [temporaryDirectory] tt hb_inv_1 A Y garbled 0 0 1e-12
 } -returnCodes error -result {step_study: hb_inv_1 has no garbled arc from A to Y}
 
-test studies-1.10 {a 2 ps energy deck stops at its end by a condition, on a transient 1 ns longer} -body {
-    step_study::StopAtEnd "* energy\nalter cload = 1e-13\ntran 2e-12 6.539e-09 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=6.539e-09\n"
-} -result "* energy\nalter cload = 1e-13\nstop when time > 6.539e-09\ntran 2e-12 7.539e-09 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=6.539e-09\n"
+test studies-1.10 {a 2 ps energy deck runs to 0.37 of a step past a whole number of steps, after its measurements} -body {
+    list [step_study::ShiftEnd "* energy\nalter cload = 1e-13\ntran 2e-12 2.1748e-08 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=2.1748e-08\n"] \
+        [step_study::ShiftEnd "tran 2e-12 6.30126e-09 0 2e-12\n"]
+} -result [list "* energy\nalter cload = 1e-13\ntran 2e-12 2.17507e-08 0 2e-12\nmeas tran hb_supply integ i(vsupply) from=0 to=2.1748e-08\n" \
+    "tran 2e-12 6.30274e-09 0 2e-12\n"]
 
 test studies-1.11 {an energy deck with two transients, or none, fails} -body {
-    list [catch {step_study::StopAtEnd "tran 2e-12 1e-9 0 2e-12\ntran 2e-12 2e-9 0 2e-12\n"} first] $first \
-        [catch {step_study::StopAtEnd "op\n"} second] $second
+    list [catch {step_study::ShiftEnd "tran 2e-12 1e-9 0 2e-12\ntran 2e-12 2e-9 0 2e-12\n"} first] $first \
+        [catch {step_study::ShiftEnd "op\n"} second] $second
 } -result {1 {step_study: no single transient in the energy deck} 1 {step_study: no single transient in the energy deck}}
 
 test studies-1.12 {a cell's summary counts the entries outside the allowance and names the worst} -body {

@@ -78,7 +78,7 @@ proc step_study::run {work cells} {
                 dict for {index number} [dict get $entry chosen] {
                     set job [char::energy_job $base $group $number [list $index] 1]
                     dict set job points [lmap point [dict get $job points] {dict set point step 2e-12}]
-                    dict set job text [StopAtEnd [char::deck $job [char::energy_body $job]]]
+                    dict set job text [ShiftEnd [char::deck $job [char::energy_body $job]]]
                     dict set job done [list [namespace current]::EnergyChecked $cell_key $group $index]
                     lappend checks $job
                 }
@@ -153,16 +153,18 @@ proc step_study::entries {where candidates entry} {
     list $rows $picks
 }
 
-# The deck of a one-point energy run, made to stop at its end by a stop
-# condition and not by the end of the transient. At a fixed 2 ps step,
-# ngspice can reach the end of a transient with a last step of 1e-24 s,
-# which it rejects as too small (seen at ends of 6.539 ns and 21.748 ns).
-proc step_study::StopAtEnd {text} {
+# The deck of a one-point energy run whose transient ends 0.37 of a step
+# past a whole number of steps, and past the end of its measurements, which
+# stay where they were. At a fixed 2 ps step, ngspice arrived 1e-24 s short
+# of transient ends on the 1 ps grid (6.302, 6.539, 7.642 and 21.748 ns)
+# and rejected the last step as too small.
+proc step_study::ShiftEnd {text} {
     if {[llength [regexp -all -line -inline {^tran \S+ \S+ 0 \S+$} $text]] != 1
             || ![regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step end]} {
         error "step_study: no single transient in the energy deck"
     }
-    string map [list $line "stop when time > $end\ntran $step [char::Number [expr {$end + 1e-9}]] 0 $step"] $text
+    set stop [expr {(floor($end / $step) + 1.37) * $step}]
+    string map [list $line "tran $step [char::Number $stop] 0 $step"] $text
 }
 
 # The table points in rows of one input slew, each point with a 1 ps step.
