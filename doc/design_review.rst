@@ -171,9 +171,12 @@ later step, the row says so and names its row in ``signoff/pending``.
      - Delays and slews must agree with a 1 ps run within 1% or 0.5 ps,
        whichever is larger.
      - Now by test char-8.1 (the inverter at 2.5074 ns and 1 fF, both
-       edges, against a 1 ps run) and by ``scripts/char/step_study.tcl``,
-       which compares every table point; ``doc/characterisation.md`` gives
-       its run.
+       edges, against a 1 ps run), by tests char-10.3 and char-11.1 to
+       char-11.8 (entries of the XOR-XNOR, the encoder and the selector
+       against the slowest of their cases' 1 ps runs) and by
+       ``scripts/char/step_study.tcl``, which holds every table entry of
+       every cell to the slowest case of 1 ps runs;
+       ``doc/characterisation.md`` gives its run.
    * - 12
      - The sign-extension bits were not placed
      - low

@@ -80,15 +80,15 @@ The cell is thirteen sites wide (6.24 um) and uses Metal1 only. From left to rig
 
 ### Timing and power
 
-From the committed Liberty files, made at commit d6bdb7b. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
+From the committed Liberty files, made at commit c1f4a2e. Delays are from the input at 50% to the output at 50%, the slowest side state at each point.
 
 | corner | A, B capacitance | leakage, mean | A to Z at 0.0966 ns and 23.4 fF, rise and fall | A to ZN at the same point, rise and fall | worst delay in the tables |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 25 C | 3.02, 2.96 fF | 287 pW | 275 ps, 570 ps | 579 ps, 290 ps | 2.32 ns |
-| ss, 1.08 V, 125 C | 2.90, 2.84 fF | 1,645 pW | 414 ps, 1,065 ps | 1,078 ps, 446 ps | 3.28 ns |
-| ss, 1.08 V, -40 C | 2.90, 2.84 fF | 9.29 pW | 404 ps, 6,017 ps | 5,667 ps, 437 ps | 8.00 ns |
+| tt, 1.20 V, 25 C | 3.02, 2.96 fF | 287 pW | 275 ps, 571 ps | 579 ps, 290 ps | 2.40 ns |
+| ss, 1.08 V, 125 C | 2.90, 2.84 fF | 1,645 pW | 414 ps, 1,065 ps | 1,079 ps, 446 ps | 3.35 ns |
+| ss, 1.08 V, -40 C | 2.90, 2.84 fF | 9.29 pW | 404 ps, 6,017 ps | 5,671 ps, 438 ps | 8.06 ns |
 
-The worst delay is A to Z rising at tt and A to ZN falling at ss, both at 2.5074 ns and 0.3 pF. At ss and -40 C it is B to Z falling at 0.0186 ns and 0.3 pF, and every fall of Z and rise of ZN at that corner carries the 6 ns of the feedback loop. B gives the same figures as A within 3%. The kit's sg13g2_xor2_1 has 5.7 fF on A and leaks 185 pW at tt. `doc/comparison.md` sets energy and delay beside the kit's cells.
+The worst delay is A to Z rising at tt and at ss 125 C, and B to Z falling at ss -40 C, all at 2.5074 ns and 0.3 pF. Every fall of Z and rise of ZN at ss -40 C carries the 6 ns of the feedback loop. B gives the same figures as A within 3%. The kit's sg13g2_xor2_1 has 5.7 fF on A and leaks 185 pW at tt. `doc/comparison.md` sets energy and delay beside the kit's cells.
 
 The rails bench (`benches/rails.sp`) holds each of the four input vectors 50 ns, entering each from every other one, and reads XOR and XNOR 1 ns before the next change against the rail that the inputs call for. `signoff sim signoff/huddle_booth.toml rails` at commit 9430b49 printed `hb_xor_xnor2_1_pct` = 0.0030 at tt, 0.0014 at ss and 0.0014 at ss -40 C, against the limit of 5% of VDD. For a copy of the cell with the feedback NMOS MN5 removed the bench prints over 50% at tt, because nothing then pulls XOR down at A = B = 1, and a test in `tests/rails.test` holds it to that.
 
@@ -128,13 +128,13 @@ The cell is 23 sites wide (11.04 um) and uses Metal1 only. From west to east it 
 
 ### Timing and power
 
-The figures are read from the Liberty files that the characteriser made at commit 2df21ff and that are committed at ab00fd8.
+The figures are read from the Liberty files that the characteriser made at commit c1f4a2e.
 
 | corner | B2, B1, B0 capacitance | leakage, mean | B2 to NEG at 0.0966 ns and 23.4 fF, rise and fall | B1 to ZERO, the same | worst delay in the tables |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 25 C | 4.54, 2.98, 4.25 fF | 458 pW | 164 ps, 163 ps | 367 ps, 271 ps | 2.55 ns |
+| tt, 1.20 V, 25 C | 4.54, 2.98, 4.25 fF | 458 pW | 164 ps, 163 ps | 367 ps, 271 ps | 2.54 ns |
 | ss, 1.08 V, 125 C | 4.38, 2.87, 4.07 fF | 2,715 pW | 240 ps, 240 ps | 570 ps, 419 ps | 3.85 ns |
-| ss, 1.08 V, -40 C | 4.38, 2.88, 4.08 fF | 15.6 pW | 240 ps, 243 ps | 579 ps, 431 ps | 4.09 ns |
+| ss, 1.08 V, -40 C | 4.38, 2.88, 4.08 fF | 15.6 pW | 240 ps, 243 ps | 579 ps, 431 ps | 4.08 ns |
 
 The worst delay at every corner is B1 to ZERO rising at 2.5074 ns and 0.3 pF, through the two input inverters of B1, a multiplexer and the NOR's series PMOS. The cold costs the encoder 2% to 6% against ss at 125 C, because no node waits on a threshold. B2 and B0 carry more capacitance than B1 because each also drives the gates of two transmission gates.
 
@@ -182,8 +182,8 @@ The figures are read from the same Liberty files as the encoder's.
 | corner | X, XL, NEG, SHIFT, ZERO capacitance | leakage, mean | X to PP at 0.0966 ns and 23.4 fF, rise and fall | worst delay in the tables |
 | --- | --- | --- | --- | --- |
 | tt, 1.20 V, 25 C | 3.12, 3.05, 2.13, 4.45, 2.53 fF | 359 pW | 333 ps, 302 ps | 2.57 ns |
-| ss, 1.08 V, 125 C | 2.97, 2.89, 2.05, 4.28, 2.40 fF | 2,170 pW | 516 ps, 476 ps | 3.74 ns |
-| ss, 1.08 V, -40 C | 2.98, 2.89, 2.05, 4.28, 2.38 fF | 12.6 pW | 527 ps, 486 ps | 3.93 ns |
+| ss, 1.08 V, 125 C | 2.97, 2.89, 2.05, 4.28, 2.40 fF | 2,170 pW | 516 ps, 476 ps | 3.72 ns |
+| ss, 1.08 V, -40 C | 2.98, 2.89, 2.05, 4.28, 2.38 fF | 12.6 pW | 527 ps, 486 ps | 3.94 ns |
 
 The worst delay is ZERO to PP rising at tt and NEG to PP rising at both slow corners, at 2.5074 ns and 0.3 pF, where PP rises through the NOR's two series PMOS. The input buffers cost about 70 ps on X to PP at tt against the first layout (262 ps rising from an ideal source) and cut the capacitance of X from 10.1 to 3.1 fF.
 

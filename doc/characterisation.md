@@ -30,7 +30,7 @@ pin Y output -function "!A"
 | `pin NAME input` | an input pin |
 | `pin NAME output -function EXPR` | an output and its Liberty function |
 | `role tap` or `role filler` | a cell with no logic pins |
-| `probe NODE ...` | internal nodes, named as in the extracted netlist, that every energy and charge run must see settled |
+| `probe NODE ...` | internal nodes, named as in the extracted netlist, whose edges every delay run must resolve and that every energy and charge run must see settled |
 | `precharge EXPR` | the precharge condition of a domino cell |
 
 The pins must be ports of the extracted netlist, and the netlist's port order is used. A description with a duplicate pin, an output without a function, a function naming a pin that is not an input, or any line that does not parse fails the build.
@@ -81,18 +81,31 @@ Every pin is driven from an ideal source and internal power is the cell's own su
 
 ## Time step
 
-The largest time step of a delay run is a tenth of the input ramp, or less where the output edge is short. The points of a case run row by row in one deck, and the output slew one row up at the same load forecasts the slew to come: the first step is the smaller of a tenth of the ramp and that slew over 12.5. A point whose output slew then spans fewer than ten of the steps it used runs again with the step set to the slew over 12.5, at most five runs in all, and fails after that. The margin of 1.25 is needed because the measured slew shrinks as the step does. The forecast cut the inverter's delay runs from 171 to 100 a corner. ngspice's own error control does not shorten the step on these OSDI models (`trtol` from 1 to 7 changed nothing), so the step must come from the waveforms.
+The largest time step of a delay run is a tenth of the input ramp, or less where an edge is short. Two rules set it. The output's 20% to 80% slew must span ten steps, because that slew is itself a table entry. Each probe of the description must have an edge of four steps, where a probe's edge is the 20% to 80% time of a straight ramp at the steepest slope that the probe shows in the run (0.6 VDD over the largest difference quotient between neighbouring time points). A probe that does not move sets no limit. A point that breaks either rule runs again with the largest step that both allow, divided by 1.25, at most five runs in all, and fails after that. The margin of 1.25 is needed because a measured edge shortens as the step does. The points of a case run row by row in one deck, and the step that the edges allowed one row up at the same load is the forecast: the first step of a point is the smaller of a tenth of the ramp and that step over 1.25. The forecast cut the inverter's delay runs from 171 to 100 a corner. ngspice's own error control does not shorten the step on these OSDI models (`trtol` from 1 to 7 changed nothing), so the step must come from the waveforms.
 
-The energy runs use a tenth of the output slew, or the delay run's step where that is finer.
+The probe rule is needed where a node inside the cell switches much faster than the loaded output. The feedback loop of `hb_xor_xnor2_1` flips XOR and XNOR in 70 to 180 ps, while Z takes 1.6 ns at tt and 2.6 ns at ss -40 C to cross from 20% to 80% into 0.3 pF. A step that resolves Z alone leaves the loop inside one or two steps, and the delay comes out short. The sweeps below (`tclsh scripts/char/step_study.tcl -sweep /tmp/sweep CORNER hb_xor_xnor2_1 A Z fall SLEW_INDEX 6 STEPS` at commit 1c25286, 2026-12-20) ran A to Z falling with B = 1 at fixed steps, the last being the step that the output rule alone allows there (a tenth of Z's slew at tt, a tenth of the ramp at ss -40 C). The figures are the delay's difference from a 1 ps run:
 
-`scripts/char/step_study.tcl` runs every table point again at a fixed step and compares. On `hb_inv_1` at all three corners (commit c7d38ce, `tclsh scripts/char/step_study.tcl /tmp/study hb_inv_1`, 2026-12-19):
+| corner, input slew, load | XOR and XNOR edges at 1 ps | 20 ps | 40 ps | 80 ps | output rule alone |
+| --- | --- | --- | --- | --- | --- |
+| tt, 2.5074 ns, 0.3 pF | 82 and 99 ps | -0.05% | -0.19% | -1.64% | -0.72% at 164 ps |
+| ss -40 C, 1.263 ns, 0.3 pF | 140 and 171 ps | -0.03% | -0.13% | -0.62% | -5.91% at 210 ps |
 
-| figure | points | largest difference |
-| --- | --- | --- |
-| delay and slew, against a 1 ps step | 588 | 0.283 of the allowance of 1% or 0.5 ps (the rise slew at ss -40 C, 0.6408 ns and 0.108 pF) |
-| internal energy, against a 2 ps step | 294 | 0.089 fJ (3.96 against 3.87 fJ, the rise at tt, 0.174 ns and 0.18 pF) |
+A quarter of the faster probe edge is about 20 ps at tt and 35 ps at ss -40 C, where the delay is within 0.2% of the 1 ps run. With B = 0 the same sweeps gave -4.35% at 164 ps and -5.02% at 210 ps, and no more than 0.21% at 40 ps.
 
-Test char-8.1 repeats the delay comparison at 2.5074 ns and 1 fF on both edges, the point where a slow ramp meets a fast output edge, and test char-9.1 compares one point at 0.3 pF with a deck written by hand.
+The energy runs use the largest step that the edges of the point's delay run allowed.
+
+`scripts/char/step_study.tcl` runs every case of every arc again at every table point with a fixed 1 ps step, takes the slowest case at each point as the reference entry, and compares the table's delay and slew with that entry's. It also runs every energy entry again at a fixed 2 ps step to the same end. The run `tclsh scripts/char/step_study.tcl /tmp/study hb_inv_1 hb_xor_xnor2_1 hb_booth_enc_1 hb_booth_sel_1` with the characteriser and study of commit 1c25286 (2026-12-20, 50 minutes on eight workers) compared every cell at all three corners. No entry was outside the allowance of 1% or 0.5 ps.
+
+| cell | delay and slew entries | largest error, as a share of the allowance | energy entries | largest energy difference from the 2 ps run |
+| --- | --- | --- | --- | --- |
+| `hb_inv_1` | 588 | 0.283, the rise slew at ss -40 C, 0.6408 ns and 0.108 pF (652.99 against 651.15 ps) | 294 | 0.089 fJ, the rise at tt, 0.174 ns and 0.18 pF (3.96 against 3.87 fJ) |
+| `hb_xor_xnor2_1` | 2,352 | 0.550, the slew of A to Z falling at ss -40 C, 1.263 ns and 1 fF (295.31 against 296.94 ps) | 1,176 | 1.32 fJ, B to ZN rising at ss -40 C, 2.5074 ns and 1 fF (12.81 against 11.49 fJ) |
+| `hb_booth_enc_1` | 3,528 | 0.351, the slew of B1 to SHIFT rising at tt, 2.5074 ns and 39 fF (210.72 against 209.98 ps) | 1,764 | 0.43 fJ, B1 to ZERO falling at ss -40 C, 1.263 ns and 0.3 pF (23.28 against 23.71 fJ) |
+| `hb_booth_sel_1` | 2,940 | 0.299, the slew of SHIFT to PP rising at tt, 1.263 ns and 23.4 fF (225.03 against 224.36 ps) | 1,470 | 0.53 fJ, ZERO to PP rising at tt, 0.174 ns and 0.108 pF (5.60 against 5.07 fJ) |
+
+At 2, 3 and 145 entries of the XOR-XNOR, the encoder and the selector, the 1 ps runs put a different side state slowest than the table did, and at each of them the table's delay and slew still agree with the 1 ps slowest case's. The largest energy difference is 11% of the entry, at the point where ZN of the XOR-XNOR waits near mid-rail while the loop starts (its transition there is 3.6 ns). That lies well inside signoff's factor of 1.35.
+
+Test char-8.1 repeats the delay comparison of `hb_inv_1` at 2.5074 ns and 1 fF on both edges, the point where a slow ramp meets a fast output edge, and test char-9.1 compares one point at 0.3 pF with a deck written by hand. Tests char-10.3 and char-11.1 to char-11.8 hold entries of `hb_xor_xnor2_1`, `hb_booth_enc_1` and `hb_booth_sel_1` to the slowest of their cases' 1 ps runs, where an input edge must start the feedback loop and at the largest error of each cell in the study.
 
 ## Failures
 
