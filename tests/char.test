@@ -525,11 +525,13 @@ test char-10.3 {hb_xor_xnor2_1 A to Z at 2.5074 ns and 1 fF agrees with 1 ps run
 # load holds the output back; the last three are the entries of the
 # XOR-XNOR, the encoder and the selector that came closest to the allowance
 # in the step study.
-set corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
+# The test files share one interpreter, so these globals take names of
+# their own.
+set fine_corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
 
 proc corner_named {name} {
-    global corners
-    foreach corner $corners {
+    global fine_corners
+    foreach corner $fine_corners {
         if {[dict get $corner name] eq $name} {
             return $corner
         }
@@ -625,15 +627,17 @@ proc table_entry {point} {
     error "$cell has no timing of $pin on $related"
 }
 
-set fine_number 1
-foreach point $fine_points {
+proc fine_test {number point} {
     lassign $point corner_name cell related pin out slew_index load_index
-    test char-11.$fine_number "$cell $related to $pin $out at $corner_name, [lindex $char::slews $slew_index] ns and [lindex $char::loads $load_index] pF, agrees with 1 ps runs" -body {
+    test char-11.$number "$cell $related to $pin $out at $corner_name, [lindex $char::slews $slew_index] ns and [lindex $char::loads $load_index] pF, agrees with 1 ps runs" -body {
         lassign [dict get [fine_results] $point] delay slew
         lassign [table_entry $point] table_delay table_slew
         list [char::agrees $delay $table_delay] [char::agrees $slew $table_slew]
     } -result {1 1}
-    incr fine_number
+}
+
+for {set fine_number 1} {$fine_number <= [llength $fine_points]} {incr fine_number} {
+    fine_test $fine_number [lindex $fine_points [expr {$fine_number - 1}]]
 }
 
 foreach folder {pool fixed_rise fixed_fall point settle xor_rise xor_fall fine slope} {
