@@ -40,8 +40,8 @@ proc step_study::worst_energy {rows} {
 # Characterises the cells at every corner, then runs every case of every
 # arc again at every table point with a fixed 1 ps step, and compares each
 # table entry with the slowest case of those runs, delay and slew. Every
-# energy entry runs again at a fixed 2 ps step that ends where the
-# characteriser's run ends.
+# energy entry runs again at a fixed 2 ps step, measured to the end of the
+# characteriser's run.
 proc step_study::run {work cells} {
     set corners [limits::corners signoff/huddle_booth.limits.toml]
     set jobs {}

@@ -94,7 +94,7 @@ A quarter of the faster probe edge is about 20 ps at tt and 35 ps at ss -40 C, w
 
 The energy runs use the largest step that the edges of the point's delay run allowed.
 
-`scripts/char/step_study.tcl` runs every case of every arc again at every table point with a fixed 1 ps step, takes the slowest case at each point as the reference entry, and compares the table's delay and slew with that entry's. It also runs every energy entry again at a fixed 2 ps step to the same end. The run `tclsh scripts/char/step_study.tcl /tmp/study hb_inv_1 hb_xor_xnor2_1 hb_booth_enc_1 hb_booth_sel_1` with the characteriser and study of commit 1c25286 (2026-12-20, 50 minutes on eight workers) compared every cell at all three corners. No entry was outside the allowance of 1% or 0.5 ps.
+`scripts/char/step_study.tcl` runs every case of every arc again at every table point with a fixed 1 ps step, takes the slowest case at each point as the reference entry, and compares the table's delay and slew with that entry's. It also runs every energy entry again at a fixed 2 ps step, measured to the end of the characteriser's run. The run `tclsh scripts/char/step_study.tcl /tmp/study hb_inv_1 hb_xor_xnor2_1 hb_booth_enc_1 hb_booth_sel_1` with the characteriser and study of commit 1c25286 (2026-12-20, 50 minutes on eight workers) compared every cell at all three corners. No entry was outside the allowance of 1% or 0.5 ps.
 
 | cell | delay and slew entries | largest error, as a share of the allowance | energy entries | largest energy difference from the 2 ps run |
 | --- | --- | --- | --- | --- |
