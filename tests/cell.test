@@ -543,4 +543,9 @@ test cell-17.4 {each data arc runs only where the select picks it} -body {
     lmap arc [lrange [arcs_of "pin A0 input\npin A1 input\npin S input\npin Y output -function (S&A1)|(!S&A0)"] 0 1] {sides_of $arc}
 } -result {{{A1 0 S 0} {A1 1 S 0}} {{A0 0 S 1} {A0 1 S 1}}}
 
+test cell-18.1 {the cases of one output edge of one arc, and none for an arc the cell lacks} -body {
+    set xor [real_cell hb_xor_xnor2_1]
+    list [cell::cases $xor A Z fall] [cell::cases $xor A Z garbled] [cell::cases $xor Z A fall]
+} -result {{{edge fall out fall side {B 0}} {edge rise out fall side {B 1}}} {} {}}
+
 cleanupTests

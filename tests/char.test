@@ -524,20 +524,9 @@ test char-10.3 {hb_xor_xnor2_1 A to Z at 2.5074 ns and 1 fF agrees with 1 ps run
 # hb_xor_xnor2_1 where an input edge must start the feedback loop while a
 # load holds the output back; the last three are the entries of the
 # XOR-XNOR, the encoder and the selector that came closest to the allowance
-# in the step study.
-# The test files share one interpreter, so these globals take names of
-# their own.
-set fine_corners [limits::corners [file join $root signoff huddle_booth.limits.toml]]
-
-proc corner_named {name} {
-    global fine_corners
-    foreach corner $fine_corners {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "no corner $name"
-}
+# in the step study. The test files share one interpreter, so these globals
+# take names of their own.
+set fine_limits [file join $root signoff huddle_booth.limits.toml]
 
 # Each point is {corner cell related pin out slew_index load_index}.
 set fine_points {
@@ -560,7 +549,7 @@ proc fine_done {point number job found} {
 # Runs every case of every point once, in parallel, and returns point ->
 # {delay slew} of the slowest case.
 proc fine_results {} {
-    global fine_points fine_runs root
+    global fine_points fine_runs fine_limits root
     if {[info exists fine_runs]} {
         return [fine_slowest]
     }
@@ -576,20 +565,12 @@ proc fine_results {} {
         set grid_point [lindex [char::grid_points] [expr {$slew_index * [llength $char::loads] + $load_index}]]
         dict set grid_point step 1e-12
         set number 0
-        foreach arc [cell::arcs $description] {
-            if {[dict get $arc related] ne $related || [dict get $arc pin] ne $pin} {
-                continue
-            }
-            foreach case [dict get $arc cases] {
-                if {[dict get $case out] ne $out} {
-                    continue
-                }
-                set job [char::fixed_delay_job $description [corner_named $corner_name] $netlist \
-                    $case $related $pin [list $grid_point]]
-                dict set job done [list ::fine_done $point $number]
-                lappend jobs $job
-                incr number
-            }
+        foreach case [cell::cases $description $related $pin $out] {
+            set job [char::fixed_delay_job $description [limits::corner $fine_limits $corner_name] $netlist \
+                $case $related $pin [list $grid_point]]
+            dict set job done [list ::fine_done $point $number]
+            lappend jobs $job
+            incr number
         }
     }
     char::run_pool $jobs [exec nproc] [file join [temporaryDirectory] fine]
@@ -611,9 +592,9 @@ proc fine_slowest {} {
 
 # The delay and transition of a Liberty table entry, in seconds.
 proc table_entry {point} {
-    global root
+    global root fine_limits
     lassign $point corner_name cell related pin out slew_index load_index
-    set path [file join $root build lib [file tail [dict get [corner_named $corner_name] lib]]]
+    set path [file join $root build lib [file tail [dict get [limits::corner $fine_limits $corner_name] lib]]]
     if {![file isfile $path]} {
         error "no $path: run make first"
     }

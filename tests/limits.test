@@ -282,4 +282,9 @@ test limits-5.16 {a top-level key named corner clashes with the corner tables} -
     reads [limits_line {kind = "cells"} {corner = "tt"}]
 } -returnCodes error -match glob -result "limits: * line [corner_line 1]: corner is already defined"
 
+test limits-6.1 {a corner is found by its name, and a name that is not there fails} -body {
+    list [dict get [limits::corner $real_limits ss_cold] temp] \
+        [catch {limits::corner $real_limits nokit} message] $message
+} -result [list -40 1 "limits: $real_limits has no corner nokit"]
+
 cleanupTests

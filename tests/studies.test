@@ -43,7 +43,7 @@ test studies-1.6 {an entry is held to the slowest 1 ps case, with its slew, in e
 
 test studies-1.7 {a sweep at a corner that is not in the limits fails} -body {
     step_study::sweep [temporaryDirectory] nokit hb_inv_1 A Y rise 0 0 1e-12
-} -returnCodes error -result {step_study: no corner nokit}
+} -returnCodes error -result {limits: signoff/huddle_booth.limits.toml has no corner nokit}
 
 test studies-1.8 {a sweep just past the last load of the grid fails} -body {
     step_study::sweep [temporaryDirectory] tt hb_inv_1 A Y rise 0 7 1e-12

@@ -331,3 +331,20 @@ proc cell::arcs {description} {
     }
     return $result
 }
+
+# The cases of the arc from related to pin whose output edge is out, in the
+# order that arcs gives them; none where the cell has no such arc.
+proc cell::cases {description related pin out} {
+    set result {}
+    foreach arc [arcs $description] {
+        if {[dict get $arc related] ne $related || [dict get $arc pin] ne $pin} {
+            continue
+        }
+        foreach case [dict get $arc cases] {
+            if {[dict get $case out] eq $out} {
+                lappend result $case
+            }
+        }
+    }
+    return $result
+}

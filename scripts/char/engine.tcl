@@ -41,7 +41,7 @@ namespace eval char {
 
     variable results
     variable failures {}
-    variable number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}   ;# as ngspice prints it
+    variable number_pattern {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}   ;# as ngspice prints it
 }
 
 # NETLIST AND MODELS
@@ -293,10 +293,7 @@ proc char::watched {job} {
     foreach output [dict get $job description outputs] {
         lappend nodes [string tolower $output]
     }
-    foreach node [dict get $job description probes] {
-        lappend nodes xcell.[string tolower $node]
-    }
-    return $nodes
+    concat $nodes [probe_nodes $job]
 }
 
 # LEAKAGE DECK
@@ -380,7 +377,7 @@ proc char::read_output {text kind fields indices} {
         {^No\. of Data Rows : \d+$}
         {^hb_\w+ += +[-+0-9.e]+( +(targ|trig|from|to|at)= +[-+0-9.e]+)*$}
     }
-    variable number
+    variable number_pattern
     set found [dict create]
     set lines [lmap line [split $text \n] {string trimright $line \r}]
     set line_number 0
@@ -397,7 +394,7 @@ proc char::read_output {text kind fields indices} {
             set index [lindex $words 2]
             set values [lrange $words 3 end]
             foreach value $values {
-                if {![regexp "^$number\$" $value]} {
+                if {![regexp "^$number_pattern\$" $value]} {
                     error "char: unreadable result line $line_number: $line"
                 }
             }
@@ -818,7 +815,7 @@ proc char::DelayDone {job found} {
 # hold edge_steps steps, and each probe's edge at its steepest slope
 # probe_steps. The slopes are in the order of probe_nodes.
 proc char::allowed_step {job slew rates step} {
-    variable number
+    variable number_pattern
     variable edge_steps
     variable probe_steps
     set allowed [expr {$slew / $edge_steps}]
@@ -827,7 +824,7 @@ proc char::allowed_step {job slew rates step} {
         set short "output edge of $slew s still under $edge_steps steps"
     }
     foreach node [probe_nodes $job] rate $rates {
-        if {![regexp "^$number\$" $rate] || $rate < 0} {
+        if {![regexp "^$number_pattern\$" $rate] || $rate < 0} {
             error "char: [key $job] [dict get $job title]: slope of $node is not a number: $rate"
         }
         set time [slope_edge [dict get $job corner vdd] $rate]

@@ -89,6 +89,16 @@ proc limits::corners {path {need_lib 1}} {
     return $corners
 }
 
+# The corner of a limits file with the given name.
+proc limits::corner {path name} {
+    foreach corner [corners $path] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "limits: $path has no corner $name"
+}
+
 # FILE
 
 # Returns the tables of the file in order, each as {name kind line values},

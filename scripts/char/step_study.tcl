@@ -201,15 +201,7 @@ proc step_study::EnergyChecked {cell_key group index job found} {
 # fixed steps (s), and prints each delay against the finest step's, and the
 # edge of every probe in the finest run.
 proc step_study::sweep {work corner_name cell related pin out slew_index load_index steps} {
-    set corner {}
-    foreach candidate [limits::corners signoff/huddle_booth.limits.toml] {
-        if {[dict get $candidate name] eq $corner_name} {
-            set corner $candidate
-        }
-    }
-    if {$corner eq ""} {
-        error "step_study: no corner $corner_name"
-    }
+    set corner [limits::corner signoff/huddle_booth.limits.toml $corner_name]
     set description [cell::read cells/$cell/$cell.tcl]
     set netlist [file normalize build/extracted/$cell.spice]
     set index [expr {$slew_index * [llength $char::loads] + $load_index}]
@@ -218,16 +210,7 @@ proc step_study::sweep {work corner_name cell related pin out slew_index load_in
         error "step_study: no table point $slew_index $load_index"
     }
     set steps [lsort -real $steps]
-    set cases {}
-    foreach arc [cell::arcs $description] {
-        if {[dict get $arc related] eq $related && [dict get $arc pin] eq $pin} {
-            foreach case [dict get $arc cases] {
-                if {[dict get $case out] eq $out} {
-                    lappend cases $case
-                }
-            }
-        }
-    }
+    set cases [cell::cases $description $related $pin $out]
     if {[llength $cases] == 0} {
         error "step_study: $cell has no $out arc from $related to $pin"
     }
